@@ -1,0 +1,31 @@
+# Dobet build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup rtl test unit signoff clean
+
+all: setup rtl
+
+# install the Python packages the scripts import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# compile the counters for ngspice's d_cosim bridge
+rtl: build/rtl/dobet_counters_cosim.vvp
+
+build/rtl/dobet_counters_cosim.vvp: rtl/dobet_counters.sv rtl/dobet_counters_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/dobet_counters.sv rtl/dobet_counters_cosim.sv
+
+test: unit signoff
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off, on every configuration
+signoff: rtl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build spec

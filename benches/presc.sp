@@ -1,0 +1,40 @@
+Prescaler bench: buffer and 8/9 core from a 50 ohm sine
+.include ../spice/dobet_presc.spice
+.include ../spice/dobet_core.spice
+
+.param fin=2.5e9 mc=0 vin_pp=0.4
+.param tsettle={max(20n, 40/fin)}
+.param tstop={tsettle + 11*9/fin}
+
+vdd vdd 0 {vdd}
+
+* VCO through its 50 ohm source impedance
+vsrc src 0 sin(0 {vin_pp/2} {fin})
+rsrc src in 50
+
+* modulus control from a kit buffer
+vmc mcl 0 {mc*vdd}
+xbufmc mcl 0 0 vdd vdd mcb sky130_fd_sc_hd__buf_2
+cw_mcb mcb 0 5f
+
+xdut in mcb fp vdd 0 dobet_core
+
+* fp load: retiming flip-flop and the counters' clock buffer
+xretime mcb fp rq vdd 0 dobet_retime
+xclk fp 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+cw_clk clk 0 20f
+cw_rq rq 0 2f
+
+.save v(src) v(fp)
+.tran {0.02/fin} {tstop} 0 {0.04/fin}
+
+.meas tran expect_cycles param='8+mc'
+.meas tran settle_s param='tsettle'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.dat v(src) v(fp)
+.endc
+.end

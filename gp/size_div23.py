@@ -1,0 +1,241 @@
+"""Sizing of the E-TSPC 2/3 stage"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from dobet.gp import Program, variable
+
+FIT = Path(__file__).with_name("fit.json")
+GRID = 0.005
+MIN_WIDTH = 0.42
+MAX_WIDTH = 10.0
+
+# budgets
+CURRENT_BUDGET = 0.7e-3
+CURRENT_FREQUENCY = 2.5e9
+WIDTH_BUDGET = 40.0
+CLOCK_LOAD_BUDGET = 15e-15
+CLOCK_SLOPE = 15e-12
+OVERHEAD = 1.25
+
+# loads outside the sized devices
+WIRE = 0.5e-15
+WIRE_OUTPUT = 1.0e-15
+NEXT_STAGE = 5.0e-15
+
+# name: (kind, what it does); the netlist instance is "x" + name
+DEVICES = {
+    "pa1": ("p", "first flip-flop input pull-up, clocked, loses to the pull-downs"),
+    "nq1": ("n", "pull-down from q1, the divide-by-2 term of the NOR"),
+    "nq2": ("n", "pull-down from q2, upper device of the modulus stack"),
+    "nmode": ("n", "pull-down from mode, lower device of the modulus stack"),
+    "pb1": ("p", "first flip-flop precharge"),
+    "nb1": ("n", "first flip-flop evaluate, data"),
+    "nf1": ("n", "first flip-flop evaluate, clock foot"),
+    "pq1": ("p", "first flip-flop output pull-up, wins over nc1"),
+    "nc1": ("n", "first flip-flop output pull-down, clocked"),
+    "pi1": ("p", "q1 inverter"),
+    "ni1": ("n", "q1 inverter"),
+    "po": ("p", "q23 output inverter"),
+    "no": ("n", "q23 output inverter"),
+    "pa2": ("p", "second flip-flop input pull-up, clocked, loses to na2"),
+    "na2": ("n", "second flip-flop input pull-down from qn1"),
+    "pb2": ("p", "second flip-flop precharge"),
+    "nb2": ("n", "second flip-flop evaluate, data"),
+    "nf2": ("n", "second flip-flop evaluate, clock foot"),
+    "pq2": ("p", "second flip-flop output pull-up, wins over nc2"),
+    "nc2": ("n", "second flip-flop output pull-down, clocked"),
+}
+CLOCKED = ["pa1", "pb1", "nf1", "nc1", "pa2", "pb2", "nf2", "nc2"]
+
+
+class Models:
+    """Monomial device models from the fit file."""
+
+    def __init__(self, fit):
+        self.fit = fit
+
+    def _monomial(self, key, name, scale=1.0):
+        coefficient, power = self.fit[key]
+        return scale * coefficient * variable(name) ** power
+
+    def resistance(self, name):
+        return self._monomial(f"r_{DEVICES[name][0]}", name)
+
+    def gate(self, name, corner=""):
+        return self._monomial(f"cg_{DEVICES[name][0]}{corner}", name)
+
+    def drain(self, name, corner=""):
+        return self._monomial(f"cd_{DEVICES[name][0]}{corner}", name)
+
+
+def node_loads(models, corner=""):
+    """Capacitance of each node of the stage as a posynomial in the widths."""
+    gate = lambda name: models.gate(name, corner)
+    drain = lambda name: models.drain(name, corner)
+    return {
+        "a1": drain("pa1") + drain("nq1") + drain("nq2") + gate("nb1") + WIRE,
+        "m1": drain("nq2") + drain("nmode"),
+        "b1": drain("pb1") + drain("nb1") + gate("pq1") + WIRE,
+        "q1": drain("pq1") + drain("nc1") + gate("nq1") + gate("pi1") + gate("ni1") + WIRE,
+        "qn1": drain("pi1") + drain("ni1") + gate("na2") + gate("po") + gate("no") + WIRE,
+        "q23": drain("po") + drain("no") + NEXT_STAGE + WIRE_OUTPUT,
+        "a2": drain("pa2") + drain("na2") + gate("nb2") + WIRE,
+        "b2": drain("pb2") + drain("nb2") + gate("pq2") + WIRE,
+        "q2": drain("pq2") + drain("nc2") + gate("nq2") + WIRE,
+    }
+
+
+def branch_delays(models):
+    """0.69 R C of each switching branch at the slow corners."""
+    r = models.resistance
+    c = node_loads(models)
+    stack = models.fit["stack_n"]
+    fight = lambda strong, weak: r(strong) + r(strong) ** 2 / r(weak)
+    return {
+        "a1_rise": 0.69 * r("pa1") * c["a1"],
+        "a1_fall": 0.69 * r("nq1") * c["a1"],
+        "a1_fall_mode": 0.69 * (stack * (r("nq2") + r("nmode")) * c["a1"] + r("nmode") * c["m1"]),
+        "b1_rise": 0.69 * r("pb1") * c["b1"],
+        "b1_fall": 0.69 * stack * (r("nb1") + r("nf1")) * c["b1"],
+        "q1_rise": 0.69 * fight("pq1", "nc1") * c["q1"],
+        "q1_fall": 0.69 * r("nc1") * c["q1"],
+        "qn1_rise": 0.69 * r("pi1") * c["qn1"],
+        "qn1_fall": 0.69 * r("ni1") * c["qn1"],
+        "q23_rise": 0.69 * r("po") * c["q23"],
+        "q23_fall": 0.69 * r("no") * c["q23"],
+        "a2_rise": 0.69 * r("pa2") * c["a2"],
+        "a2_fall": 0.69 * r("na2") * c["a2"],
+        "b2_rise": 0.69 * r("pb2") * c["b2"],
+        "b2_fall": 0.69 * stack * (r("nb2") + r("nf2")) * c["b2"],
+        "q2_rise": 0.69 * fight("pq2", "nc2") * c["q2"],
+        "q2_fall": 0.69 * r("nc2") * c["q2"],
+    }
+
+
+def timing_paths(delay):
+    """Paths that must fit in half a clock period, and loops that must fit in a whole one."""
+    half = {
+        "evaluate_q1_high": delay["b1_fall"] + delay["q1_rise"],
+        "evaluate_q1_low": delay["q1_fall"],
+        "evaluate_q2_high": delay["b2_fall"] + delay["q2_rise"],
+        "evaluate_q2_low": delay["q2_fall"],
+        "precharge_b1": delay["b1_rise"],
+        "precharge_b2": delay["b2_rise"],
+        "input_a1_high": delay["a1_rise"],
+        "input_a2_high": delay["a2_rise"],
+        "output_q23_rise": 2 * delay["q23_rise"],
+        "output_q23_fall": 2 * delay["q23_fall"],
+    }
+    whole = {
+        "loop_q1_to_a1": delay["b1_fall"] + delay["q1_rise"] + delay["a1_fall"],
+        "loop_q1_low_to_a1": delay["q1_fall"] + delay["a1_rise"],
+        "loop_q2_to_a1": delay["b2_fall"] + delay["q2_rise"] + delay["a1_fall_mode"],
+        "loop_q2_low_to_a1": delay["q2_fall"] + delay["a1_rise"],
+        "path_q1_high_to_a2": delay["b1_fall"] + delay["q1_rise"] + delay["qn1_fall"] + delay["a2_rise"],
+        "path_q1_low_to_a2": delay["q1_fall"] + delay["qn1_rise"] + delay["a2_fall"],
+    }
+    return half, whole
+
+
+def supply_current(models):
+    """Current at the budget's corner in divide-by-2: node charging plus the ratioed fights."""
+    fit = models.fit
+    loads = node_loads(models, "_tt")
+    toggling = ["a1", "b1", "q1", "qn1", "q23", "a2", "b2", "q2"]
+    charge = sum((loads[name] for name in toggling[1:]), loads[toggling[0]])
+    dynamic = 0.5 * fit["vdd_tt"] * CURRENT_FREQUENCY * charge
+
+    # each ratioed node fights for half of the clock phase in which its weak device is on
+    on = lambda name: fit[f"ion_{DEVICES[name][0]}_tt"] * variable(name)
+    fights = 0.25 * (on("pa1") + on("nc1") + on("pa2") + on("nc2"))
+    return OVERHEAD * (dynamic + fights)
+
+
+def dominance(fit):
+    """Ratioed nodes: the strong side must hold its level at the skewed corners (sf, fs)."""
+    w = variable
+    return {
+        "dominance_nq1_over_pa1": (fit["k_pull_down_degraded"] * w("pa1"), w("nq1")),
+        "dominance_stack_over_pa1": (fit["k_pull_down_stack"] * w("pa1") * (1 / w("nq2") + 1 / w("nmode")) / 2, 1),
+        "dominance_na2_over_pa2": (fit["k_pull_down"] * w("pa2"), w("na2")),
+        "dominance_pq1_over_nc1": (fit["k_pull_up"] * w("nc1"), w("pq1")),
+        "dominance_pq2_over_nc2": (fit["k_pull_up"] * w("nc2"), w("pq2")),
+    }
+
+
+def build(fit):
+    """The program: minimise the clock period at the slow corners."""
+    models = Models(fit)
+    period = variable("period")
+    program = Program(period)
+    half, whole = timing_paths(branch_delays(models))
+    for name, path in half.items():
+        program.add(name, path + CLOCK_SLOPE, period / 2)
+    for name, path in whole.items():
+        program.add(name, path + CLOCK_SLOPE, period)
+    program.add("current", supply_current(models), CURRENT_BUDGET)
+    program.add("area", sum_widths(), WIDTH_BUDGET)
+    clock_load = sum((models.gate(name) for name in CLOCKED[1:]), models.gate(CLOCKED[0]))
+    program.add("clock_load", clock_load, CLOCK_LOAD_BUDGET)
+    for name, (smaller, larger) in dominance(fit).items():
+        program.add(name, smaller, larger)
+    for name in DEVICES:
+        program.add(f"minimum_{name}", MIN_WIDTH, variable(name))
+        program.add(f"maximum_{name}", variable(name), MAX_WIDTH)
+    return program, models
+
+
+def sum_widths():
+    names = list(DEVICES)
+    return sum((variable(name) for name in names[1:]), variable(names[0]))
+
+
+def on_grid(width):
+    return max(MIN_WIDTH, round(round(width / GRID) * GRID, 3))
+
+
+def size(fit):
+    """Solve the program; widths on the kit's grid and the figures at the optimum."""
+    program, models = build(fit)
+    start = dict.fromkeys(DEVICES, 1.0)
+    start["period"] = 500e-12
+    solution = program.solve(start=start)
+    widths = {name: on_grid(solution.values[name]) for name in DEVICES}
+    delays = {name: d.value(solution.values) for name, d in branch_delays(models).items()}
+    return {"solution": solution, "widths": widths, "delays": delays,
+            "current": supply_current(models).value(solution.values),
+            "clock_load": sum(models.gate(name).value(solution.values) for name in CLOCKED),
+            "width_sum": sum(solution.values[name] for name in DEVICES)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the 2/3 stage by geometric programming.")
+    parser.add_argument("--fit", default=str(FIT), help="fit file from gp.characterise")
+    args = parser.parse_args(argv)
+    fit = json.loads(Path(args.fit).read_text())["fit"]
+
+    print(f"size_div23: solving with the fit in {args.fit}")
+    result = size(fit)
+    solution = result["solution"]
+    period = solution.values["period"]
+    print(f"size_div23: converged in {solution.iterations} iterations")
+    print("size_div23: widths (um, on the 5 nm grid)")
+    for name, width in result["widths"].items():
+        print(f"  {name:6s} {width:6.3f}   {DEVICES[name][1]}")
+    print("size_div23: branch delays at the slow corners (ps)")
+    for name, delay in result["delays"].items():
+        print(f"  {name:14s} {delay * 1e12:6.1f}")
+    print("size_div23: active constraints")
+    for name in solution.active:
+        print(f"  {name:26s} multiplier {solution.multipliers[name]:.3g}")
+    print(f"size_div23: current at {CURRENT_FREQUENCY / 1e9:g} GHz, typical = {result['current'] * 1e3:.3f} mA")
+    print(f"size_div23: clock load = {result['clock_load'] * 1e15:.2f} fF, width sum = {result['width_sum']:.2f} um")
+    print(f"size_div23: predicted period = {period * 1e12:.1f} ps, fmax = {1e-9 / period:.2f} GHz (slow corners)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,63 @@
+// Pulse-swallow counters
+
+`timescale 1ps / 1ps
+
+module dobet_counters (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [8:0] n,
+    output logic       mc,
+    output logic       tc
+);
+
+    logic [5:0] program_load;
+    logic [2:0] swallow_load;
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic [5:0] program_count;
+    logic [2:0] swallow_count;
+    logic [5:0] program_next;
+    logic [2:0] swallow_next;
+
+    assign program_load = n[8:3];
+    assign swallow_load = n[2:0];
+
+    // Synchronise reset release
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Count the fp cycles of the coming period
+    // program_count holds the cycles left in the period, this one included,
+    // so a count of 1 marks the last cycle and the next edge reloads.
+    always_comb begin
+        if (program_count == 6'd1) begin
+            program_next  = program_load;
+            swallow_next  = swallow_load;
+        end else begin
+            program_next  = program_count - 6'd1;
+            swallow_next  = (swallow_count == 3'd0) ? 3'd0 : swallow_count - 3'd1;
+        end
+    end
+
+    // Register counts and outputs together
+    // mc and tc are registered from the next state, so the edge that starts
+    // an fp cycle sets the values that belong to that same cycle.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            program_count <= 6'd1;
+            swallow_count <= 3'd0;
+            mc            <= 1'b0;
+            tc            <= 1'b0;
+        end else begin
+            program_count <= program_next;
+            swallow_count <= swallow_next;
+            mc            <= swallow_next != 3'd0;
+            tc            <= program_next == 6'd1;
+        end
+    end
+
+endmodule
