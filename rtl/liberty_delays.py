@@ -138,26 +138,31 @@ def main():
     print(f"fp slew {FP_SLEW} ns, {FLOPS} clock pins + {CLOCK_WIRE * 1e3:g} fF, "
           f"flop load buf_2 A + {FLOP_WIRE * 1e3:g} fF, port load buf_2 A + {PORT_WIRE * 1e3:g} fF")
     print(f"{'corner':14s} {'edge':4s} {'clkbuf_4':>9s} {'dfrtp_1':>8s} {'buf_2':>7s} {'sum':>7s} {'slew':>7s}  (ns)")
-    delays, ramps = {}, {}
+    delays, bridges, ramps = {}, {}, {}
     for supply, (first, second, pick) in CORNERS.items():
-        sums, slews = {}, {}
+        sums, parts, slews = {}, {}, {}
         for corner in dict.fromkeys((first, second)):
             for edge, (clock, flop, buffer, slew) in path_delays(corner).items():
                 total = clock + flop + buffer
                 print(f"{corner:14s} {edge:4s} {clock:9.3f} {flop:8.3f} {buffer:7.3f} {total:7.3f} {slew:7.3f}")
                 sums.setdefault(corner, []).append(total)
+                parts.setdefault(corner, []).append(flop + buffer)
                 slews.setdefault(corner, []).append(slew)
             sys.stdout.flush()
 
         # Average the two edges, then pick the corner
         chosen = pick(sums, key=lambda corner: np.mean(sums[corner]))
         delays[supply] = float(np.mean(sums[chosen]))
+        bridges[supply] = float(np.mean(parts[chosen]))
         ramps[supply] = float(np.mean(slews[chosen])) / SLEW_SHARE
         print(f"  {supply:.2f} V: {chosen}, mean delay {delays[supply]:.3f} ns, "
               f"full-swing ramp {ramps[supply]:.3f} ns")
 
-    # Fit both against the supply
-    for name, points in (("counter_delay", delays), ("counter_ramp", ramps)):
+    # Fit against the supply
+    # The benches simulate the root clkbuf_4 as transistors, so the d_cosim
+    # bridge carries only the flop and its output buffer (bridge_delay).
+    fits = (("counter_delay", delays), ("bridge_delay", bridges), ("counter_ramp", ramps))
+    for name, points in fits:
         a, b, c = quadratic(points)
         print(f"{name} = {a:.4f} + {b:.4f}*(vddd-1.8) + {c:.4f}*(vddd-1.8)^2 ns")
         for supply in (1.62, 1.8, 1.98):

@@ -1,0 +1,73 @@
+Top bench: whole divider with the counters through d_cosim
+.include ../spice/dobet_presc.spice
+.include ../spice/dobet_core.spice
+.include ../spice/dobet.spice
+
+.param n=64 fin=2.5e9 vin_pp=0.4
+.param vddd=1.8
+.param treset=10n
+.param tsettle={treset + 20n + 2*n/fin}
+.param tstop={tsettle + 9.5*n/fin}
+
+* counters' own delay, clock pin to output port, from the kit Liberty
+* dfrtp_1 + buf_2 fitted against vddd by `python3 rtl/liberty_delays.py`
+* (bridge_delay, counter_ramp): 1.030, 0.523, 0.320 ns at 1.62, 1.80, 1.98 V.
+* The root clkbuf_4 and the interface buf_2 are transistors inside dobet.
+.param bridge_delay={1e-9*(0.5230 - 1.9722*(vddd-1.8) + 4.7069*(vddd-1.8)*(vddd-1.8))}
+.param counter_ramp={1e-9*(0.0930 - 0.2597*(vddd-1.8) + 0.6256*(vddd-1.8)*(vddd-1.8))}
+.param sample_delay=1p
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* VCO through its 50 ohm source impedance
+vsrc src 0 sin(0 {vin_pp/2} {fin})
+rsrc src in 50
+
+xdut in mc tc clk out vdda 0 dobet
+cload out 0 50f
+
+* counters' clock tree beyond its root: 13 clock pins and wire, estimated
+cw_tree clk 0 33f
+
+* division ratio and reset at vddd levels
+vn8 n8 0 {vddd*(floor(n/256)-2*floor(n/512))}
+vn7 n7 0 {vddd*(floor(n/128)-2*floor(n/256))}
+vn6 n6 0 {vddd*(floor(n/64)-2*floor(n/128))}
+vn5 n5 0 {vddd*(floor(n/32)-2*floor(n/64))}
+vn4 n4 0 {vddd*(floor(n/16)-2*floor(n/32))}
+vn3 n3 0 {vddd*(floor(n/8)-2*floor(n/16))}
+vn2 n2 0 {vddd*(floor(n/4)-2*floor(n/8))}
+vn1 n1 0 {vddd*(floor(n/2)-2*floor(n/4))}
+vn0 n0 0 {vddd*(floor(n/1)-2*floor(n/2))}
+vreset reset 0 pwl(0 0 {treset} 0 {treset+100p} {vddd})
+
+* sample the counters' inputs at mid-supply
+asample [n8 n7 n6 n5 n4 n3 n2 n1 n0 reset clk] [dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dreset dclk] sampler
+.model sampler adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay={sample_delay} fall_delay={sample_delay}
+
+* counters in Icarus
+* The first node of each vector is the most significant bit of din and dout.
+acounters [dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dreset dclk] [dtc dmc] counters
+.model counters d_cosim simulation="ivlng" delay={bridge_delay-counter_ramp/2-sample_delay}
++ sim_args=["$ROOT/build/rtl/dobet_counters_cosim.vvp"]
+
+* counters' output pins, buf_2 edges at vddd
+adrive [dtc dmc] [tc mc] driver
+.model driver dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise={counter_ramp} t_fall={counter_ramp}
+
+.save v(src) v(out) i(vdda)
+.tran {0.02/fin} {tstop} 0 {0.04/fin}
+
+.meas tran expect_cycles param='n'
+.meas tran settle_s param='tsettle'
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.dat v(src) v(out) i(vdda)
+.endc
+.end
