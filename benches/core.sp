@@ -32,9 +32,12 @@ cw_rq rq 0 2f
 .meas tran settle_s param='tsettle'
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
 wrdata wave.dat v(src) v(fp)
+* batch mode would run the deck's analysis again after this block; quit ends it here
+quit
 .endc
 .end

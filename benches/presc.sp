@@ -25,16 +25,22 @@ xclk fp 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 cw_clk clk 0 20f
 cw_rq rq 0 2f
 
-.save v(src) v(fp)
+.save v(src) v(fp) v(xdut.xbuf.gate) v(xdut.ck)
 .tran {0.02/fin} {tstop} 0 {0.04/fin}
 
 .meas tran expect_cycles param='8+mc'
 .meas tran settle_s param='tsettle'
+* analog state beside the count: the buffer's self-bias and the clock's mean, which mismatch moves
+.meas tran bias_v avg v(xdut.xbuf.gate) from={tsettle} to={tstop}
+.meas tran ck_mean_v avg v(xdut.ck) from={tsettle} to={tstop}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
 wrdata wave.dat v(src) v(fp)
+* batch mode would run the deck's analysis again after this block; quit ends it here
+quit
 .endc
 .end

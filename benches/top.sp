@@ -69,5 +69,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata wave.dat v(src) v(out) i(vdda)
+* batch mode would run the deck's analysis again after this block; quit ends it here
+quit
 .endc
 .end

@@ -21,6 +21,8 @@ class Monomial:
             raise GPError(f"a monomial needs a positive finite coefficient, not {coefficient}")
         self.coefficient = float(coefficient)
         self.exponents = {name: float(power) for name, power in (exponents or {}).items() if power != 0}
+        if not all(math.isfinite(power) for power in self.exponents.values()):
+            raise GPError(f"a monomial needs finite exponents, not {self.exponents}")
 
     def __mul__(self, other):
         if isinstance(other, Posynomial):

@@ -3,7 +3,7 @@
 import argparse
 import json
 import math
-import re
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+DEFAULT_PDK_ROOT = "/opt/pdk"
 LENGTH = 0.15
 WIDTHS = [0.42, 0.84, 1.5, 3.0]
 RATIOS = [round(float(r), 4) for r in np.geomspace(0.1, 10.0, 41)]
@@ -39,6 +40,15 @@ RATIO_CORNERS = ["sf_hot", "sf_cold", "fs_hot", "fs_cold"]
 CURRENT_CORNER = "tt"
 
 
+def models_path():
+    """The kit's model library under PDK_ROOT (default /opt/pdk); it must exist."""
+    root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+    path = Path(root) / MODELS
+    if not path.is_file():
+        raise FileNotFoundError(f"sky130 model library not found: {path} (set PDK_ROOT to the folder holding sky130A)")
+    return path
+
+
 def fet(name, drain, gate, source, body, kind, width):
     """One kit MOSFET line with its own contacted junctions."""
     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
@@ -52,13 +62,13 @@ def tag(width):
     return f"{width:g}".replace(".", "p")
 
 
-def deck(corner):
+def deck(corner, models):
     """One netlist holding every measurement of a corner, so the models load once."""
     section, vdd, temp = CORNERS[corner]
     on_n = f"pulse(0 {vdd} {STEP_AT} {STEP_EDGE} {STEP_EDGE} 1 2)"
     on_p = f"pulse({vdd} 0 {STEP_AT} {STEP_EDGE} {STEP_EDGE} 1 2)"
     below_supply = f"pulse(0 {-vdd} {STEP_AT} {STEP_EDGE} {STEP_EDGE} 1 2)"
-    lines = [f"Device tables at {corner}", f".lib {MODELS} {section}", f".temp {temp}",
+    lines = [f"Device tables at {corner}", f".lib {models} {section}", f".temp {temp}",
              f"vdd vdd 0 {vdd}", f"vgon gon 0 {on_n}", f"vgonb gonb 0 {on_p}", ""]
     saved, initial = [], []
 
@@ -146,10 +156,10 @@ def charge(time, current):
     return float(abs(np.trapezoid(current, time)))
 
 
-def run_corner(corner, build):
+def run_corner(corner, build, models):
     folder = build / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tables.sp").write_text(deck(corner))
+    (folder / "tables.sp").write_text(deck(corner, models))
     print(f"characterise: {corner}: ngspice", flush=True)
     result = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "tables.log").write_text(result.stdout + result.stderr)
@@ -265,18 +275,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise nfet_01v8 and pfet_01v8 for the 2/3 stage sizing.")
     parser.add_argument("--build", default="build/characterise", help="folder for the decks and runs")
     parser.add_argument("--out", default="gp/fit.json", help="fit file to write")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once (at most 2)")
     args = parser.parse_args(argv)
     build = Path(args.build)
+    try:
+        models = models_path()
+    except FileNotFoundError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: models {models}", flush=True)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(CORNERS, pool.map(lambda name: run_corner(name, build), CORNERS)))
+        results = dict(zip(CORNERS, pool.map(lambda name: run_corner(name, build, models), CORNERS)))
 
     fit = fits(results)
     for name, value in fit.items():
         print(f"characterise: {name} = {value}")
     document = {
-        "generated": "by python3 gp/characterise.py; do not edit",
+        "generated": "by gp/characterise.py (python3 -m gp.characterise); do not edit",
         "length_um": LENGTH,
         "low_share": LOW_SHARE,
         "high_share": HIGH_SHARE,

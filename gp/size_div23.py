@@ -2,10 +2,11 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
-from dobet.gp import Program, variable
+from dobet.gp import GPError, Program, variable
 
 FIT = Path(__file__).with_name("fit.json")
 GRID = 0.005
@@ -49,6 +50,65 @@ DEVICES = {
     "nc2": ("n", "second flip-flop output pull-down, clocked"),
 }
 CLOCKED = ["pa1", "pb1", "nf1", "nc1", "pa2", "pb2", "nf2", "nc2"]
+
+# strong device, weak device of each ratioed node (the modulus stack counts as one)
+RATIOED = {
+    "dominance_nq1_over_pa1": (("nq1",), "pa1"),
+    "dominance_stack_over_pa1": (("nq2", "nmode"), "pa1"),
+    "dominance_na2_over_pa2": (("na2",), "pa2"),
+    "dominance_pq1_over_nc1": (("pq1",), "nc1"),
+    "dominance_pq2_over_nc2": (("pq2",), "nc2"),
+}
+
+# fit entries the program uses: monomials c * W^a, and positive numbers
+RESISTANCES = ["r_n", "r_p"]
+CAPACITANCES = ["cg_n", "cg_p", "cd_n", "cd_p", "cg_n_tt", "cg_p_tt", "cd_n_tt", "cd_p_tt"]
+NUMBERS = ["stack_n", "k_pull_down", "k_pull_down_degraded", "k_pull_down_stack", "k_pull_up",
+           "ion_n_tt", "ion_p_tt", "vdd_tt"]
+GENERATOR = "gp/characterise.py"
+
+
+class FitError(ValueError):
+    """The fit file is missing, unreadable or incomplete."""
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def check_fit(fit):
+    """Every entry the program uses, present and physical; raise FitError otherwise."""
+    if not isinstance(fit, dict):
+        raise FitError("the fit is not a table")
+    for key in RESISTANCES + CAPACITANCES:
+        pair = fit.get(key)
+        if not (isinstance(pair, list) and len(pair) == 2 and positive(pair[0])
+                and isinstance(pair[1], (int, float)) and math.isfinite(pair[1])):
+            raise FitError(f"fit entry {key} is not a monomial [coefficient > 0, exponent]: {pair!r}")
+        # resistance falls and capacitance grows with width; another sign is a garbled fit
+        if (key in RESISTANCES) != (pair[1] < 0):
+            raise FitError(f"fit entry {key} has exponent {pair[1]} of the wrong sign")
+    for key in NUMBERS:
+        if not positive(fit.get(key)):
+            raise FitError(f"fit entry {key} is not a positive number: {fit.get(key)!r}")
+    return fit
+
+
+def load_fit(path):
+    """The fit table of a file written by gp/characterise.py."""
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except OSError as error:
+        raise FitError(f"{path}: cannot read the fit file ({error})") from error
+    except ValueError as error:
+        raise FitError(f"{path}: not a JSON fit file ({error})") from error
+    if not isinstance(document, dict) or GENERATOR not in str(document.get("generated", "")):
+        raise FitError(f"{path}: not a fit file written by {GENERATOR}")
+    try:
+        return check_fit(document.get("fit"))
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from error
 
 
 class Models:
@@ -199,6 +259,7 @@ def on_grid(width):
 
 def size(fit):
     """Solve the program; widths on the kit's grid and the figures at the optimum."""
+    check_fit(fit)
     program, models = build(fit)
     start = dict.fromkeys(DEVICES, 1.0)
     start["period"] = 500e-12
@@ -211,14 +272,43 @@ def size(fit):
             "width_sum": sum(solution.values[name] for name in DEVICES)}
 
 
+def grid_widths(path=FIT):
+    """Widths in um on the 5 nm grid, as the netlist must carry them."""
+    return size(load_fit(path))["widths"]
+
+
+def summary(result):
+    """The result as plain numbers, for --json."""
+    solution = result["solution"]
+    return {
+        "widths_um": result["widths"],
+        "continuous_widths_um": {name: solution.values[name] for name in DEVICES},
+        "period_s": solution.values["period"],
+        "delays_s": result["delays"],
+        "current_a": result["current"],
+        "clock_load_f": result["clock_load"],
+        "width_sum_um": result["width_sum"],
+        "active": {name: solution.multipliers[name] for name in solution.active},
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the 2/3 stage by geometric programming.")
     parser.add_argument("--fit", default=str(FIT), help="fit file from gp.characterise")
+    parser.add_argument("--json", action="store_true", help="print the result as JSON only")
     args = parser.parse_args(argv)
-    fit = json.loads(Path(args.fit).read_text())["fit"]
+    try:
+        fit = load_fit(args.fit)
+        if not args.json:
+            print(f"size_div23: solving with the fit in {args.fit}")
+        result = size(fit)
+    except (FitError, GPError) as error:
+        print(f"size_div23: error: {error}", file=sys.stderr)
+        return 1
+    if args.json:
+        print(json.dumps(summary(result), indent=1))
+        return 0
 
-    print(f"size_div23: solving with the fit in {args.fit}")
-    result = size(fit)
     solution = result["solution"]
     period = solution.values["period"]
     print(f"size_div23: converged in {solution.iterations} iterations")

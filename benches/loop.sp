@@ -1,0 +1,84 @@
+Buffer bias loop: gain, input pole, phase margin
+.include ../spice/dobet_presc.spice
+
+vdd vdd 0 {vdd}
+
+* VCO port, 50 ohm, AC only in the input-pole run
+vsignal source 0 dc 0 ac 0
+rsource source in 50
+
+* buffer into its real load
+xbuf in ck vdd 0 dobet_buf
+cw_ck ck 0 3f
+
+* modulus control from a kit buffer
+vmc mclevel 0 0
+xbufmc mclevel 0 0 vdd vdd mc sky130_fd_sc_hd__buf_2
+cw_mc mc 0 5f
+
+xload ck mc fp vdd 0 dobet_presc
+
+* fp load: retiming flip-flop and the counters' clock buffer
+xretime mc fp rq vdd 0 dobet_retime
+xclk fp 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+cw_clk clk 0 20f
+cw_rq rq 0 2f
+
+* loop injection at INV1's gate and output
+* Test currents with no DC, so the bias loop stays closed. The loop gain broken at INV1's
+* gate is T = -H1 H2: H1 = stage1/gate with only the gate driven (INV1 and its load),
+* H2 = gate/stage1 with only stage1 driven (Rf into the gate node and all its load).
+igate 0 xbuf.gate dc 0 ac 0
+istage1 0 xbuf.stage1 dc 0 ac 0
+
+.save v(in) v(xbuf.gate) v(xbuf.stage1)
+
+.control
+set num_threads=1
+
+* operating point and Rf as the kit models it
+op
+let inv1_out_v = v(xbuf.stage1)
+let bias_v = v(xbuf.gate)
+print inv1_out_v bias_v
+let rf_ohm = @r.xbuf.xrf.x0.rbody[resistance] + @r.xbuf.xrf.x0.rhead[resistance]
+let rf_kohm = rf_ohm/1000
+print rf_kohm
+
+* input high-pass from the 50 ohm port
+alter @vsignal[acmag] = 1
+ac dec 50 10k 20g
+let h_in = mag(v(xbuf.gate)/v(in))
+let h_in_rel = h_in*sqrt(2)/vecmax(h_in)
+meas ac input_pole_hz when h_in_rel=1 rise=1
+let input_pole_mhz = input_pole_hz/1e6
+print input_pole_mhz
+alter @vsignal[acmag] = 0
+
+* forward: INV1 driven at its gate
+alter @igate[acmag] = 1
+ac dec 50 10k 20g
+let h1 = v(xbuf.stage1)/v(xbuf.gate)
+alter @igate[acmag] = 0
+
+* return: Rf driven from stage1
+alter @istage1[acmag] = 1
+ac dec 50 10k 20g
+let h2 = v(xbuf.gate)/v(xbuf.stage1)
+
+* loop gain and margin
+let loop = -ac2.h1*h2
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let h1_mag = mag(ac2.h1)
+meas ac inv1_gain find h1_mag at=100e6
+meas ac inv1_gain_2g7 find h1_mag at=2.7e9
+meas ac loop_dc_gain find loop_mag at=10e3
+meas ac crossover_hz when loop_mag=1 fall=1
+meas ac phase_at_crossover find loop_phase at=crossover_hz
+let crossover_mhz = crossover_hz/1e6
+let pm_deg = 180 + phase_at_crossover
+print crossover_mhz
+print pm_deg
+.endc
+.end
