@@ -11,11 +11,8 @@ Dobet buffer bias start-up
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 1
 
-* input sine from 50 ohm, starting as the ramp ends
-* The bias tracks the 10 us ramp with a time constant of a few ns, so its state at the end of the
-* ramp is the same with or without the sine; the sine switched on at that moment is the step the
-* bias must settle from (its rectified share moves the gate's average), and it keeps the run short.
-vsignal source 0 sin(0 {vin_pp/2} {fin} {tramp})
+* input sine from 50 ohm, running from the start: the VCO may be on before the divider's supply
+vsignal source 0 sin(0 {vin_pp/2} {fin})
 rsource source in 50
 
 * buffer

@@ -55,14 +55,16 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - Rf of 30 to 80 kOhm puts the input high-pass pole at 115 to 216 MHz.
      - minor
      - Rf of at least 120 kOhm nominal, chosen from INV1's gain printed by the loop bench.
-     - loop bench (gain_a, hp_pole_mhz), fmin row.
+     - loop bench (rf_kohm, inv1_gain, input_pole_mhz beside pm_deg, at every corner); fmin row
+       (pending: not measured yet).
    * - R6
      - With Rf open the bias sits still and settle_mv reads 0; with the input running an
        instantaneous reading is off by up to 180 mV.
      - minor
      - settle_mv from averages over whole input cycles, and the bench fails unless the final
        bias equals INV1's output DC within 50 mV.
-     - bias bench.
+     - bias bench (settle_mv, and rf_drop_mv, the final bias against INV1's output), at every
+       corner.
    * - R7
      - A signed model error of -5 % meets a lone maximum of 10 only by being negative.
      - minor

@@ -1,4 +1,7 @@
 * TSPC divide-by-2
+* Nine transistors and two output inverters. DIV2a runs at up to 1.35 GHz and DIV2b at up to
+* 675 MHz, so near-minimum devices do: a lone 0.42 um nfet, 0.84 um for stacked pairs and the
+* precharge pfet, so a stack is about as strong as one minimum device.
 .subckt dobet_div2 ck q qn vdd vss
 
 * input stage, transparent while ck is low

@@ -1,4 +1,7 @@
 * Retiming flip-flop
+* Static master-slave with transmission gates, clocked by fp (at most 340 MHz): minimum devices,
+* pfets of the inverters twice as wide as the nfets for even edges; keepers minimum so the
+* transmission gates overwrite them.
 .subckt dobet_retime d clk q vdd vss
 
 * local clock inverters

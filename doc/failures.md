@@ -1,0 +1,43 @@
+# Design failures
+
+Each failure met while building Dobet: symptom, cause, fix. Open ones say so and stand in
+`signoff/pending` too.
+
+## Every deck ran twice
+
+- Symptom: a presc run took twice as long as its analysis, and its `param` measures printed a
+  value and then `failed`; in the bias deck, `rf_drop_mv` came out as `failed` whenever it was
+  negative.
+- Cause: `ngspice -b` runs the deck's own analysis after a `.control` block that already ran it;
+  the second pass re-evaluates the measures, and ngspice cannot re-insert a negative number into a
+  `param` measure.
+- Fix: each control block that runs the analysis ends with `quit`; `rf_drop_mv` takes the
+  magnitude, which is what the bias row's 50 mV check needs. `tests/test_netlists.py` holds every
+  deck to one run on one thread.
+
+## The bias bench took nine minutes
+
+- Symptom: one corner of the bias bench ran for about nine minutes.
+- Cause: the step limit of 1/20 of an input period holds for the whole 10 us supply ramp
+  (500,000 steps), and the deck ran twice (above).
+- Fix: one run. With the input running from the start, as the bench requires, a corner takes
+  about four minutes.
+
+## ff_hot, 500 MHz, mc = 0: one output period of 7 cycles (open)
+
+- Symptom: the presc bench at ff_hot, 500 MHz, 400 mVpp, mc = 0 gives periods of 8 input cycles
+  and then one of 7 late in the run (err_cycles 1); a rerun with more nodes saved settled in
+  another phase and counted 8 throughout. The fmin search starts there and so fails at its top.
+- Cause: not traced yet. Suspected: leakage at 105 C on a dynamic node of the TSPC or E-TSPC
+  stages, whose hold time at 500 MHz is longest in DIV2b (4 ns half period), or a slow drift from
+  the undefined start state.
+- Fix: open (corners stage).
+
+## ss_cold: the prescaler stops above 1.6 GHz (open)
+
+- Symptom: at ss_cold (1.62 V, -40 C) the presc bench divides at 0.5 to 1.6 GHz but gives no
+  output at 2.2 GHz and miscounts at 2.5 and 2.7 GHz; the top bench does not divide, and its
+  analog current falls to 0.077 mA (0.72 mA at tt).
+- Cause: not traced yet. The loop bench shows the bias loop stable there (86 deg), so the suspect
+  is the buffer's gain or the 2/3 stage's speed at the coldest slow corner.
+- Fix: open (corners stage).
