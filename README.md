@@ -47,7 +47,7 @@ or a model yet. The limits are the specification's (`signoff/dobet.limits.toml`)
 | prescaler_4ghz (stretch): core alone at 4 GHz (err_cycles) | 0 | 0 | - | - | - | - | met |
 | supply_current: 2.5 GHz, N = 100 (mA) | <= 3 | 0.722 | - | - | - | - | met |
 | supply_current_stretch (mA) | <= 1.5 | 0.722 | - | - | - | - | met |
-| bias_startup: 100 ns after a 10 us ramp (mV) | <= 100 | 0.0067 | 0.0082 | 0.011 | 0.0088 | 0.0019 | met |
+| bias_startup: 100 ns after a 10 us ramp, input running (mV) | <= 100 | 0.0067 | 0.0081 | 0.011 | 0.0089 | 0.024 | met |
 | bias_loop_stability: phase margin (deg) | >= 60 | 95.9 | 92.7 | 86.2 | 99.2 | 98.6 | met |
 | model_fmax, logic_* rows | | | | | | | not built |
 
@@ -66,7 +66,7 @@ On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit
 
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is
-listed in `signoff/pending`. The whole run takes about five minutes on 8 cores.
+listed in `signoff/pending`. The whole of `.ci/run` took 5.6 minutes on 8 cores.
 
 While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
 
