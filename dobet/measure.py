@@ -11,6 +11,11 @@ import numpy as np
 
 MIN_PERIODS = 8
 HYSTERESIS = 0.1
+# A stuck node still ripples by microvolts, and a threshold halfway between its extremes would count
+# that ripple as edges: the output must swing at least half the lowest supply (1.62 V), and the
+# source a third of the smallest input (300 mVpp), before their edges are counted.
+MIN_OUTPUT_SWING = 0.8
+MIN_SOURCE_SWING = 0.1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -67,6 +72,10 @@ def cycles_per_period(time, source, output, settle):
     judged = time >= settle
     if np.count_nonzero(judged) < 2:
         raise MeasureError(f"nothing to judge after the settling time {settle:g} s")
+    for name, signal, least in (("output", output, MIN_OUTPUT_SWING), ("source", source, MIN_SOURCE_SWING)):
+        swing = float(np.ptp(signal[judged]))
+        if swing < least:
+            raise MeasureError(f"the {name} swings {swing:.3g} V after {settle:g} s, less than {least} V: it is dead")
     out_level, out_hysteresis = midway(output[judged])
     in_level, in_hysteresis = midway(source[judged])
     out_edges = rising_edges(time, output, out_level, out_hysteresis)

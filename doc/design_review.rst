@@ -83,4 +83,11 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - serious
      - The model's fmax is the lowest of the buffer, 2/3 loop and modulus path limits, and the
        transistor search drives dobet_core from the 50 ohm, 400 mVpp sine with mc = 0 and 1.
-     - pending (model, logic and datasheet): the rule is in the model bench's description.
+     - pending (model, logic and datasheet): the rule is in the model_fmax row of
+       ``signoff/pending``. The shortest runs at tt show how near the two limits lie in this
+       design: dobet_core from the 50 ohm, 400 mVpp sine divides at 5 GHz with mc = 0 and 1 and
+       gives no output at 6 GHz (``signoff sim signoff/dobet.toml presc --corner tt --at
+       fin=3e9,4e9,5e9,6e9,7e9,8e9 --at vin_pp=0.4 --samples 0``); dobet_presc from kit inverters
+       divides at 6 GHz with mc = 0 and miscounts by one with mc = 1 (``signoff sim
+       signoff/dobet.toml core --corner tt --at fin=5e9,6e9,7e9,8e9``). The case did not show at
+       typical, and the rule stands for the model.

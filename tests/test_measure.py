@@ -75,6 +75,25 @@ def test_dead_output_fails(tmp_path):
         measure.judge(tmp_path / "flat.dat", 9, 0)
 
 
+def test_stuck_output_with_ripple_fails(tmp_path):
+    # a divider stuck high, with the simulator's microvolt ripple at the input frequency
+    time = np.arange(0, 200e-9, STEP)
+    source = 0.2 * np.sin(2 * np.pi * FIN * time)
+    stuck = 1.8 + 3e-6 * np.sin(2 * np.pi * FIN * time)
+    np.savetxt(tmp_path / "stuck.dat", np.array([time, source, stuck]).T, header=" time a b", comments="")
+    with pytest.raises(measure.MeasureError, match="output swings"):
+        measure.judge(tmp_path / "stuck.dat", 8, 0)
+
+
+def test_dead_source_fails(tmp_path):
+    settle = divider_wave(tmp_path / "w.dat", [8] * 12)
+    data = np.loadtxt(tmp_path / "w.dat", skiprows=1)
+    data[:, 1] = 1e-4 * np.sin(2 * np.pi * FIN * data[:, 0])
+    np.savetxt(tmp_path / "w.dat", data, header=" time a b", comments="")
+    with pytest.raises(measure.MeasureError, match="source swings"):
+        measure.judge(tmp_path / "w.dat", 8, settle)
+
+
 @pytest.mark.parametrize("name", ["garbled_wave.dat", "short_rows.dat", "absent.dat"])
 def test_unreadable_input_fails(name):
     with pytest.raises(measure.MeasureError):

@@ -15,6 +15,15 @@ Each failure met while building Dobet: symptom, cause, fix. Open ones say so and
   magnitude, which is what the bias row's 50 mV check needs. `tests/test_netlists.py` holds every
   deck to one run on one thread.
 
+## A stuck output counted as a divider running at the input rate
+
+- Symptom: the presc bench at 7 GHz, tt, reported 99 output periods of 0 or 1 input cycles.
+- Cause: fp was stuck at 1.8 V with a ripple of 5 uV; the edge counter set its threshold halfway
+  between the output's extremes, so the ripple crossed it on every input cycle.
+- Fix: `dobet/measure.py` fails a run whose output swings less than 0.8 V (half the lowest
+  supply) or whose source swings less than 0.1 V, as a dead input; tests in
+  `tests/test_measure.py` hold a stuck output with ripple and a dead source to that.
+
 ## The bias bench took nine minutes
 
 - Symptom: one corner of the bias bench ran for about nine minutes.
