@@ -38,10 +38,10 @@ or a model yet. The limits are the specification's (`signoff/dobet.limits.toml`)
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_typical: N = 64, 71 at 2.5 GHz, 400 mVpp (err_cycles) | 0 | 0 | - | - | - | - | met |
-| function: N = 64, 71 at 2.5 GHz (err_cycles) | 0 | 0 | 0 | 71 | 0 | 0 | missed at ss_cold |
-| function_2g7 (project row): N = 71 at 2.7 GHz (err_cycles) | 0 | 0 | 0 | 71 | 0 | 0 | missed at ss_cold |
-| prescaler: /8 and /9, 0.5 to 2.7 GHz, 400 mVpp (err_cycles) | 0 | 0 | 0 | no output at 2.2 GHz | 1 (500 MHz, mc = 0) | 0 | open |
-| sensitivity_300mv: 2.5 GHz, 300 mVpp (err_cycles) | 0 | 0 | 0 | 8 | 0 | 0 | missed at ss_cold |
+| function: N = 64, 71 at 2.5 GHz (err_cycles) | 0 | 0 | 0 | output stuck | 0 | 0 | open at ss_cold |
+| function_2g7 (project row): N = 71 at 2.7 GHz (err_cycles) | 0 | 0 | 0 | output stuck | 0 | 0 | open at ss_cold |
+| prescaler: /8 and /9, 0.5 to 2.7 GHz, 400 mVpp (err_cycles) | 0 | 0 | 0 | 0 to 1.6 GHz, no division from 2.2 GHz | 1 (500 MHz, mc = 0) | 0 | open |
+| sensitivity_300mv: 2.5 GHz, 300 mVpp (err_cycles) | 0 | 0 | 0 | output stuck | 0 | 0 | open at ss_cold |
 | sensitivity_300mv_mismatch: 20 samples, tt (err_cycles) | 0 | 0 | - | - | - | - | met |
 | fmin at ff_hot (MHz) | <= 300 | - | - | - | not measured | - | open |
 | prescaler_4ghz (stretch): core alone at 4 GHz (err_cycles) | 0 | 0 | - | - | - | - | met |
@@ -66,7 +66,7 @@ On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit
 
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is
-listed in `signoff/pending`. The whole of `.ci/run` took 5.6 minutes on 8 cores.
+listed in `signoff/pending`. The whole of `.ci/run` took about six minutes on 8 cores.
 
 While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
 

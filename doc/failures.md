@@ -44,9 +44,10 @@ Each failure met while building Dobet: symptom, cause, fix. Open ones say so and
 
 ## ss_cold: the prescaler stops above 1.6 GHz (open)
 
-- Symptom: at ss_cold (1.62 V, -40 C) the presc bench divides at 0.5 to 1.6 GHz but gives no
-  output at 2.2 GHz and miscounts at 2.5 and 2.7 GHz; the top bench does not divide, and its
-  analog current falls to 0.077 mA (0.72 mA at tt).
+- Symptom: at ss_cold (1.62 V, -40 C) the presc bench divides at 0.5 to 1.6 GHz, gives no whole
+  output period at 2.2 GHz, and its output is stuck at 2.5 and 2.7 GHz; the top bench's output
+  is stuck too, and its analog current fell to 0.077 mA (0.72 mA at tt) in the run before the
+  measurement's swing check, which now stops that run before it prints the current.
 - Cause: not traced yet. The loop bench shows the bias loop stable there (86 deg), so the suspect
   is the buffer's gain or the 2/3 stage's speed at the coldest slow corner.
 - Fix: open (corners stage).
