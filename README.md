@@ -40,7 +40,7 @@ or a model yet. The limits are the specification's (`signoff/dobet.limits.toml`)
 | function_typical: N = 64, 71 at 2.5 GHz, 400 mVpp (err_cycles) | 0 | 0 | - | - | - | - | met |
 | function: N = 64, 71 at 2.5 GHz (err_cycles) | 0 | 0 | 0 | output stuck | 0 | 0 | open at ss_cold |
 | function_2g7 (project row): N = 71 at 2.7 GHz (err_cycles) | 0 | 0 | 0 | output stuck | 0 | 0 | open at ss_cold |
-| prescaler: /8 and /9, 0.5 to 2.7 GHz, 400 mVpp (err_cycles) | 0 | 0 | 0 | 0 to 1.6 GHz, no division from 2.2 GHz | 1 (500 MHz, mc = 0) | 0 | open |
+| prescaler: /8 and /9, 0.5 to 2.7 GHz, 400 mVpp (err_cycles) | 0 | 0 | 0 | 0 up to 1.6 GHz; no division from 2.2 GHz | 1 (500 MHz, mc = 0) | 0 | open |
 | sensitivity_300mv: 2.5 GHz, 300 mVpp (err_cycles) | 0 | 0 | 0 | output stuck | 0 | 0 | open at ss_cold |
 | sensitivity_300mv_mismatch: 20 samples, tt (err_cycles) | 0 | 0 | - | - | - | - | met |
 | fmin at ff_hot (MHz) | <= 300 | - | - | - | not measured | - | open |
