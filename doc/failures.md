@@ -3,6 +3,10 @@
 Each failure met while building Dobet: symptom, cause, fix. Open ones say so and stand in
 `signoff/pending` too.
 
+All figures here are from the schematic (junction areas, estimated wire loads), from
+`signoff run signoff/dobet.toml` (the corner runs) or `signoff sim signoff/dobet.toml BENCH
+--corner tt` (the 7 GHz presc run and the bias bench's timing).
+
 ## Every deck ran twice
 
 - Symptom: a presc run took twice as long as its analysis, and its `param` measures printed a
