@@ -3,6 +3,7 @@ Clock bench: the buffer's clock at the 2/3 stage's input, from a 50 ohm sine
 .include ../spice/dobet_core.spice
 
 .param fin=2.7e9 mc=0 vin_pp=0.3
+* 40 periods settle the input high-pass: at 100 MHz (400 ns) the figures hold from 100 ns on
 .param tsettle={max(20n, 40/fin)}
 .param tstop={tsettle + 20/fin}
 
@@ -27,7 +28,10 @@ cw_clk clk 0 20f
 cw_rq rq 0 2f
 
 .save v(xdut.ck)
-.tran {0.01/fin} {tstop} 0 {0.02/fin}
+* 20 ps steps at most, as in the other transient benches. Against 5 ps steps (tt, ss_cold, ff_hot at
+* 0.1, 0.3 and 2.7 GHz) the 20-80 % times read 0.2 to 4.4 ps long (up to 12 %, at 300 MHz), the
+* levels within 5 mV and the high share within 0.1 %; 5 ps steps cost four times the CPU time
+.tran {0.01/fin} {tstop} 0 {min(0.02/fin, 20e-12)}
 
 .meas tran vdd_v param='vdd'
 .meas tran settle_s param='tsettle'

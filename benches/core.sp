@@ -28,7 +28,8 @@ cw_clk clk 0 20f
 cw_rq rq 0 2f
 
 .save v(src) v(fp)
-.tran {0.02/fin} {tstop} 0 {0.04/fin}
+* cap the step at 20 ps: 0.04/fin alone grows past the clock's edges at low frequency (80 ps at 500 MHz)
+.tran {0.02/fin} {tstop} 0 {min(0.04/fin, 20e-12)}
 
 .meas tran expect_cycles param='8+mc'
 .meas tran settle_s param='tsettle'

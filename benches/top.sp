@@ -69,7 +69,8 @@ adrive [dtc dmc] [tc mc] driver
 .model driver dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise={counter_ramp} t_fall={counter_ramp}
 
 .save v(src) v(out) i(vdda)
-.tran {0.02/fin} {tstop} 0 {0.04/fin}
+* cap the step at 20 ps: 0.04/fin alone grows past the clock's edges at low frequency (80 ps at 500 MHz)
+.tran {0.02/fin} {tstop} 0 {min(0.04/fin, 20e-12)}
 
 .meas tran expect_cycles param='n'
 .meas tran settle_s param='tsettle'
