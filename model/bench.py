@@ -1,14 +1,12 @@
-"""The model bench: block benches at the corner, the model fitted to them, and the transistors' fmax
+"""The model bench"""
 
-Run by signoff as a command bench (it reads $SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-$SIGNOFF_VDD). It prints the model's limits and delays, fmax_model_ghz, fmax_tran_ghz (a search
-on dobet_core from the 50 ohm, 400 mVpp sine with mc = 0 and 1) and fmax_err_pct. The search fails
-at its ceiling rather than clamp. With SIGNOFF_SEARCH=0 it fits the model and skips the search
-(for `make sweep`); the parameters go to model_params.json in the run folder either way.
-"""
+# A signoff command bench ($SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD): the block
+# benches at the corner, the model fitted to them, and the transistors' fmax from a stepped scan of
+# dobet_core from the 50 ohm, 400 mVpp sine with mc = 1 and 0. The scan never starts from the
+# model's figure. With SIGNOFF_SEARCH=0 it fits the model and skips the scan (for `make sweep`);
+# the parameters go to model_params.json in the run folder either way.
 
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -17,11 +15,13 @@ from dobet import fmin
 from model import characterise
 from model.dobet import Divider, ModelError
 
-FLOOR_HZ = 2.7e9        # the specification's top input frequency: the core must divide there
-CEILING_HZ = 8.0e9      # above any limit that this design reaches; dividing here fails the search
-BRACKET = 0.1           # first bracket: the model's figure +- 10 %
-RESOLUTION = 0.01       # bisect until the bracket is within 1 % of its lower end
-MAX_BISECTIONS = 8
+START_HZ = 2.7e9        # the specification's top input frequency
+COARSE_STEP = 0.10      # up from the start while both moduli divide
+FINE_STEP = 0.02        # inside the first failing coarse step, and down from a failing start
+# Step counts: 12 coarse steps reach 8.5 GHz, past any limit of this design; 15 fine steps down
+# reach 2.0 GHz. The scan fails at either count rather than clamp.
+MAX_COARSE_STEPS = 12
+MAX_DOWN_STEPS = 15
 
 
 class SearchError(Exception):
@@ -33,34 +33,45 @@ def divides(run, fin_hz):
     return all(run(fin_hz / 1e6, mc) == 0 for mc in (1, 0))
 
 
-def search(passes, start_hz, floor=FLOOR_HZ, ceiling=CEILING_HZ, steps=MAX_BISECTIONS):
-    """Highest frequency at which passes(f) holds, by bisection from a bracket around start_hz.
+def search(passes, start=START_HZ, coarse=COARSE_STEP, fine=FINE_STEP,
+           coarse_steps=MAX_COARSE_STEPS, down_steps=MAX_DOWN_STEPS):
+    """Stepped scan for the transistors' fmax: (figure in Hz, [(frequency, passed), ...] in order).
 
-    Returns (fmax, bisections). The floor must pass and the ceiling must fail; the figure is a
-    passing frequency within RESOLUTION of a failing one."""
-    low = min(max(floor, start_hz * (1 - BRACKET)), ceiling)
-    high = max(min(ceiling, start_hz * (1 + BRACKET)), low)
-    if not passes(low):
-        if low <= floor:
-            raise SearchError(f"the divider fails at the floor of the search, {floor / 1e9:g} GHz")
-        high, low = low, floor
-        if not passes(low):
-            raise SearchError(f"the divider fails at the floor of the search, {floor / 1e9:g} GHz")
-    if high <= low or passes(high):
-        if high >= ceiling or passes(ceiling):
-            raise SearchError(f"the divider still divides at the ceiling of the search, {ceiling / 1e9:g} GHz")
-        low, high = max(low, high), ceiling
-    count = 0
-    while high - low > RESOLUTION * low:
-        if count == steps:
-            raise SearchError(f"no edge within {RESOLUTION:.0%} after {steps} bisections ({low / 1e9:.4g} to {high / 1e9:.4g} GHz)")
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-        count += 1
-    return low, count
+    Up by coarse while passes(f); then by fine from the last passing frequency up to the first
+    failure below the failing coarse step; the figure is the last passing frequency. A start that
+    fails steps down by fine to the first passing frequency. A failing band narrower than a coarse
+    step can lie between two passing steps: the recorded 2 % scan outside CI covers that.
+    """
+    steps = []
+
+    def step(frequency):
+        passed = bool(passes(frequency))
+        steps.append((frequency, passed))
+        return passed
+
+    if not step(start):
+        frequency = start
+        for _ in range(down_steps):
+            frequency *= 1 - fine
+            if step(frequency):
+                return frequency, steps
+        raise SearchError(f"the divider fails at every step down to the floor of the search, {frequency / 1e9:.4g} GHz "
+                          f"({down_steps} steps of {fine:.0%})")
+    passing = start
+    for _ in range(coarse_steps):
+        failing = passing * (1 + coarse)
+        if not step(failing):
+            break
+        passing = failing
+    else:
+        raise SearchError(f"the divider still divides at the ceiling of the search, {passing / 1e9:.4g} GHz "
+                          f"({coarse_steps} steps of {coarse:.0%})")
+    # fine steps short of the failing coarse step; that step stays the upper bound
+    frequency = passing * (1 + fine)
+    while frequency < failing * (1 - 1e-9) and step(frequency):
+        passing = frequency
+        frequency *= 1 + fine
+    return passing, steps
 
 
 def error_pct(model_hz, tran_hz):
@@ -70,15 +81,21 @@ def error_pct(model_hz, tran_hz):
 
 
 def report(divider, vdd):
-    """Lines 'name = value' of the model at the corner's supply."""
+    """Lines of the model at the corner's supply: figures 'name = value', then the binding limit."""
     limits = divider.limits(vdd, 0.4)
-    fmax, _ = divider.fmax(vdd, 0.4)
+    fmax, binding = divider.fmax(vdd, 0.4)
     floor, _ = divider.fmin(vdd, 0.4)
     lines = [f"fmax_model_ghz = {fmax / 1e9:.4g}"]
     lines += [f"limit_{name}_ghz = {value / 1e9:.4g}" for name, value in limits.items()]
+    lines += [f"limit_modulus_{name}_ghz = {value / 1e9:.4g}" for name, value in divider.modulus_parts(vdd).items()]
     lines.append(f"fmin_model_mhz = {floor / 1e6:.4g}")
     for stage in ("buffer", "div23_by2", "div23_by3", "div2a", "div2b"):
         lines.append(f"delay_{stage}_ps = {divider.delay(stage, 2.7e9, vdd) * 1e12:.4g}")
+    supply = min(divider.supplies, key=lambda s: abs(s.vdd - vdd))
+    lines += [f"modulus_{name}_ps = {seconds * 1e12:.4g}" for name, seconds in supply.modulus.items()]
+    if binding == "modulus":
+        binding = f"modulus ({divider.modulus_binding(vdd)})"
+    lines.append(f"model: fmax binds at the {binding} limit")
     return lines
 
 
@@ -95,8 +112,10 @@ def main():
     netlist_text = Path(netlist).read_text(errors="replace")
     listed = fmin.subcircuits(netlist)
     try:
-        deck = characterise.deck(header, netlist, vdd, include_retime="dobet_retime" not in listed)
-        log = characterise.run(blocks, fmin.flat_probes(deck, netlist_text))
+        retime = "dobet_retime" not in listed
+        log = characterise.run(blocks, fmin.flat_probes(characterise.deck(header, netlist, vdd, retime), netlist_text))
+        characterise.run(blocks, fmin.flat_probes(characterise.stack_deck(header, netlist, vdd, retime), netlist_text),
+                         name="stack")
         points = characterise.collect(blocks, log, vdd)
         (Path(folder) / "model_params.json").write_text(json.dumps({"corner": corner, "points": points}, indent=1))
         divider = Divider.from_points(corner, points)
@@ -106,11 +125,15 @@ def main():
             return 0
         model_hz, _ = divider.fmax(vdd, 0.4)
         run = fmin.ngspice_runner(Path(folder) / "search", header, netlist, label="fmax")
-        tran_hz, count = search(lambda f: divides(run, f), model_hz)
+        tran_hz, steps = search(lambda f: divides(run, f))
     except (characterise.CharacteriseError, ModelError, SearchError, fmin.SearchError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    print(f"fmax_bisections = {count}")
+    for number, (frequency, passed) in enumerate(steps, start=1):
+        print(f"fmax: step {number}: {frequency / 1e9:.4f} GHz {'divides' if passed else 'fails'}")
+    if not steps[0][1]:
+        print(f"fmax: {START_HZ / 1e9:g} GHz fails; the figure is the first step down that divides")
+    print(f"fmax_steps = {len(steps)}")
     print(f"fmax_tran_ghz = {tran_hz / 1e9:.4g}")
     print(f"fmax_err_pct = {error_pct(model_hz, tran_hz):.3g}")
     return 0

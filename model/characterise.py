@@ -1,18 +1,11 @@
-"""Block benches of the model: what the divider's blocks do at one corner.
+"""Block benches of the model"""
 
-One ngspice session drives dobet_core (buffer and prescaler) from the 50 ohm VCO port, as the
-presc bench does, and records:
-
-- an AC run of the buffer at its self-biased operating point: the clock's gain |H(f)| from the
-  VCO port, and the clock's DC level;
-- transients with mc = 1 (so both moduli run in every fp period) at two input frequencies and two
-  supplies: the buffer's delay, the 2/3 stage's delay in /2 and /3 periods, each /2 stage's
-  delay, the clock's high share, and the times the E-TSPC nodes take to settle inside their
-  clock phases, and the time the modulus decode takes to raise mode;
-- one slow transient at the corner's supply, for the hold time of the dynamic nodes.
-
-The figures go to model.dobet.Divider, which turns them into delays and limits.
-"""
+# One ngspice session drives dobet_core from the 50 ohm VCO port, as the presc bench does: an AC
+# run of the buffer (the clock's gain and DC level), transients with mc = 1 (both moduli in every
+# fp period) at two frequencies and two supplies for the stage delays, phase times and FFm's
+# delays, and one slow transient for the hold time. A second session starts the 2/3 stage inside
+# its decision phase for a1's fall through the mode stack (t_a). model.dobet turns the figures
+# into delays and limits.
 
 import re
 import subprocess
@@ -21,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from dobet import measure
+from model.dobet import LOOP_SETTLE, SETTLE_SHARE
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,11 +24,15 @@ DELAY_FREQUENCIES = (1.0e9, 2.7e9)
 HOLD_FREQUENCY = 3.0e8
 # fp periods recorded after the settling window
 PERIODS = 6
+# input periods in an fp period with mc = 1
+DUE_CYCLES = 9
+# longest transient step: 0.04 / fin outgrows the clock's edges at low frequency
+MAX_STEP_S = 20e-12
 # second supply: 1.80 V beside a corner at an end of the range, 1.62 V beside typical
 NOMINAL_VDD = 1.80
 LOW_VDD = 1.62
 AC_POINTS_PER_DECADE = 40
-AC_START, AC_STOP = 1.0e5, 3.0e10
+AC_START, AC_STOP = 1.0e3, 3.0e10
 
 # probed nets, by their schematic names (model.bench renames them for a flat extraction)
 PROBES = {
@@ -47,6 +45,8 @@ PROBES = {
     "b2": "v(xdut.xpresc.xdiv23.b2)",
     "a2": "v(xdut.xpresc.xdiv23.a2)",
     "mode": "v(xdut.xpresc.xdiv23.mode)",
+    "xm": "v(xdut.xpresc.xdiv23.xm)",
+    "qk": "v(xdut.xpresc.xdiv23.qk)",
     "q23": "v(xdut.xpresc.q23)",
     "qa": "v(xdut.xpresc.qa)",
     "fp": "v(fp)",
@@ -95,25 +95,20 @@ def run_plan(vdd):
     runs = []
     for name, fin, supply in plan:
         settle = max(20e-9, 40 / fin)
-        runs.append((name, fin, supply, 0.02 / fin, settle + PERIODS * 9 / fin, settle))
+        runs.append((name, fin, supply, 0.02 / fin, settle + PERIODS * DUE_CYCLES / fin, settle))
     return runs
 
 
-def deck(header, netlist, vdd, include_retime=True):
-    """The block benches as one ngspice deck; vdd is the corner's supply."""
-    probes = " ".join(PROBES.values())
-    lines = [
-        "* model block benches: dobet_core from the 50 ohm VCO port",
-        f".include {header}",
-        f".include {netlist}",
-    ]
+def circuit(title, header, netlist, vdd, include_retime, source):
+    """Lines of the driven core, as in the presc bench, with the VCO source given."""
+    lines = [title, f".include {header}", f".include {netlist}"]
     if include_retime:
         lines.append(f".include {ROOT / 'spice' / 'dobet_retime.spice'}")
-    lines += [
+    return lines + [
         f".param vrun={vdd} fin={DELAY_FREQUENCIES[0]} vin_pp=0.4",
         "vdd vdd 0 {vrun}",
-        "* VCO through its 50 ohm source impedance; AC 1 for the gain run",
-        "vsrc src 0 dc 0 ac 1 sin(0 {vin_pp/2} {fin})",
+        "* VCO through its 50 ohm source impedance",
+        source,
         "rsrc src in 50",
         "* mc = 1 from a kit buffer: both moduli in every fp period",
         "vmc mcl 0 {vrun}",
@@ -125,6 +120,16 @@ def deck(header, netlist, vdd, include_retime=True):
         "xclk fp 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
         "cw_clk clk 0 20f",
         "cw_rq rq 0 2f",
+    ]
+
+
+def deck(header, netlist, vdd, include_retime=True):
+    """The block benches as one ngspice deck; vdd is the corner's supply."""
+    probes = " ".join(PROBES.values())
+    # AC 1 on the source for the gain run
+    lines = circuit("* model block benches: dobet_core from the 50 ohm VCO port", header, netlist, vdd, include_retime,
+                    "vsrc src 0 dc 0 ac 1 sin(0 {vin_pp/2} {fin})")
+    lines += [
         f".save {probes}",
         ".control",
         "set num_threads=1",
@@ -147,7 +152,7 @@ def deck(header, netlist, vdd, include_retime=True):
             f"alterparam vrun={supply}",
             f"alterparam fin={fin:.6g}",
             "reset",
-            f"tran {tstep:.4g} {tstop:.4g} 0 {2 * tstep:.4g}",
+            f"tran {tstep:.4g} {tstop:.4g} 0 {min(2 * tstep, MAX_STEP_S):.4g}",
             f"wrdata {name}.dat {probes}",
             "destroy all",
         ]
@@ -155,16 +160,49 @@ def deck(header, netlist, vdd, include_retime=True):
     return "\n".join(lines)
 
 
-def run(folder, text):
-    """Simulate the deck in folder; the log and the data files stay there."""
+# The mode stack bench: mode rises before the decision in every working run, so a1 is never high
+# when the stack turns on there. This transient starts the core inside a /3 decision phase
+# instead: the operating point is solved with the nodes below held (.ic, released at t = 0), the
+# clock low through the buffer (INV1's nfet gate held high; it decays through Rf over tens of ns),
+# q1 low, q2 and mode high, and a1 at its precharged level, so a1 falls through nmode and nq2
+# against pa1 from t = 0.
+STACK_START = {"xbuf.gn": 1.0, "xpresc.xdiv23.a1": 1.0, "xpresc.xdiv23.q1": 0.0, "xpresc.xdiv23.b1": 1.0,
+               "xpresc.xdiv23.q2": 1.0, "xpresc.xdiv23.b2": 1.0, "xpresc.xdiv23.mode": 1.0,
+               "xpresc.xdiv23.ym": 1.0}
+STACK_PROBES = ("ck", "a1", "q1", "q2", "mode")
+STACK_STOP_S = 1e-9
+STACK_STEP_S = 1e-12
+
+
+def stack_deck(header, netlist, vdd, include_retime=True):
+    """The mode stack bench at vdd and the second supply, one deck."""
+    probes = " ".join(PROBES[name] for name in STACK_PROBES)
+    lines = circuit("* model block bench: a1's fall through the mode stack from its precharged level", header, netlist,
+                    vdd, include_retime, "vsrc src 0 dc 0")
+    lines.append(".ic " + " ".join(f"v(xdut.{net})={{{share}*vrun}}" for net, share in STACK_START.items()))
+    lines += [f".save {probes}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for supply in (vdd, second_vdd(vdd)):
+        lines += [
+            f"alterparam vrun={supply}",
+            "reset",
+            f"tran {STACK_STEP_S:.4g} {STACK_STOP_S:.4g} 0 {2 * STACK_STEP_S:.4g}",
+            f"wrdata stack_{supply:.2f}v.dat {probes}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(folder, text, name="blocks"):
+    """Simulate the deck in folder as name.sp; the log and the data files stay there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "blocks.sp").write_text(text)
-    with open(folder / "blocks.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / "blocks.log").read_text(errors="replace")
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", log):
-        raise CharacteriseError(f"the block benches failed; see {folder / 'blocks.log'}")
+        raise CharacteriseError(f"the block benches failed; see {folder / f'{name}.log'}")
     return log
 
 
@@ -196,6 +234,13 @@ def median_lag(events, starts, what):
     return float(np.median(values))
 
 
+def slowest_lag(events, starts, what):
+    values = lags(events, starts)
+    if len(values) < 3:
+        raise CharacteriseError(f"{what}: fewer than three events to measure")
+    return float(np.max(values))
+
+
 def read_tran(path, settle, vdd):
     """The probed waveforms of one transient, from the end of its settling window."""
     try:
@@ -224,13 +269,20 @@ def high_share(rise, fall, period):
     return median_lag(fall, rise, "clock high time") / period
 
 
-def phase_times(time, waves, vdd):
-    """Seconds that each listed E-TSPC transition takes from its clock edge."""
+def phase_times(time, waves, vdd, settle=None):
+    """Seconds that each listed E-TSPC transition takes from its clock edge (the median); with
+    settle, to that share of the supply from the rail instead of the table's level."""
     rise, fall = clock_edges(time, waves, vdd)
     edges = {"rise": rise, "fall": fall}
     out = {}
     for node, direction, clock, level, phase in PHASE_TRANSITIONS:
+        if settle is not None:
+            level = settle if level < 0.5 else 1 - settle
         events = crossings(time, waves[node], level * vdd, direction)
+        if (node, direction) == ("a1", "rise") and settle is None:
+            # the first precharge after a mode period also charges m1, which the /3 decision
+            # emptied, and nq2's channel: one rise in a prescaler cycle, hidden by the median
+            out["a1_rise_slowest"] = (slowest_lag(events, edges[clock], "a1 rise"), phase)
         out[f"{node}_{direction}"] = (median_lag(events, edges[clock], f"{node} {direction}"), phase)
     return out
 
@@ -267,20 +319,93 @@ def stage_delays(time, waves, vdd, fin):
     }
 
 
-def modulus_path(time, waves, vdd, fin):
-    """Time (seconds) from the /2 stage edge that enables mode = mc . not(qa) . not(qb) (the later of
-    qa and qb falling) until mode has settled at three quarters of the supply."""
-    mode_up = crossings(time, waves["mode"], 0.75 * vdd, "rise")
+def check_division(time, waves, vdd, fin):
+    """Every fp period holds DUE_CYCLES input periods, or the figures are not the divider's."""
+    fp_rise = crossings(time, waves["fp"], vdd / 2, "rise")
+    if len(fp_rise) < 3:
+        raise CharacteriseError(f"fp does not run at {fin / 1e9:g} GHz, {vdd:.2f} V")
+    cycles = np.diff(fp_rise) * fin
+    wrong = [c for c in cycles if abs(c - DUE_CYCLES) > 0.25]
+    if wrong:
+        raise CharacteriseError(f"with mc = 1 the prescaler gives fp periods of {', '.join(f'{c:.2f}' for c in wrong)} "
+                                f"input periods, not {DUE_CYCLES}, at {fin / 1e9:g} GHz, {vdd:.2f} V")
+
+
+def latest(edges, events):
+    """(events, the latest edge at or before each) for the events that have one."""
+    edges, events = np.sort(edges), np.asarray(events)
+    index = np.searchsorted(edges, events, side="right") - 1
+    keep = index >= 0
+    return events[keep], edges[index[keep]]
+
+
+def median_of(values, what):
+    if len(values) < 3:
+        raise CharacteriseError(f"{what}: fewer than three events to measure")
+    return float(np.median(values))
+
+
+def modulus_delays(time, waves, vdd, fin):
+    """FFm's delays (seconds), named as in model.dobet.Divider.modulus_limits."""
+    ck_rise, _fall = clock_edges(time, waves, vdd)
+    qk_rise = crossings(time, waves["qk"], vdd / 2, "rise")
+    qk_fall = crossings(time, waves["qk"], vdd / 2, "fall")
+    q23_rise = crossings(time, waves["q23"], vdd / 2, "rise")
     qa_fall = crossings(time, waves["qa"], vdd / 2, "fall")
-    fp_fall = crossings(time, waves["fp"], vdd / 2, "fall")
-    spans = []
-    for settled in mode_up:
-        enabling = [edges[edges <= settled][-1] for edges in (qa_fall, fp_fall) if np.any(edges <= settled)]
-        if len(enabling) == 2:
-            spans.append(settled - max(enabling))
-    if len(spans) < 2:
-        raise CharacteriseError("mode does not rise once in each fp period")
-    return float(np.median(spans))
+    out = {}
+    # t_qk_mode_rise, _fall: each edge of mode (vdd/2) after the latest rise of qk (vdd/2), FFm's clock
+    clocking = []
+    for direction in ("rise", "fall"):
+        edges, qk = latest(qk_rise, crossings(time, waves["mode"], vdd / 2, direction))
+        out[f"t_qk_mode_{direction}"] = median_of(edges - qk, f"mode {direction}")
+        clocking.extend(qk)
+    # t_ck_qk: those qk rises after the latest ck rise (vdd/2)
+    qk, ck = latest(ck_rise, clocking)
+    out["t_ck_qk"] = median_of(qk - ck, "qk rise")
+    # t_ck_qk_fall: qk's fall after the latest ck rise; qk is high for about one input period
+    qk, ck = latest(ck_rise, qk_fall)
+    out["t_ck_qk_fall"] = median_of(qk - ck, "qk fall")
+    # t_ck_q23: q23's rise, DIV2a's clock, after the latest ck rise
+    q23, ck = latest(ck_rise, q23_rise)
+    out["t_ck_q23"] = median_of(q23 - ck, "q23 rise")
+    # t_q23_qa: DIV2a's qa fall after the latest q23 rise (vdd/2)
+    qa, q23 = latest(q23_rise, qa_fall)
+    out["t_q23_qa"] = median_of(qa - q23, "qa fall")
+    # t_xm: xm settled, (1 - SETTLE_SHARE) vdd, after the later of qa's fall and qk's fall
+    # (vdd/2): the merged decode pulls xm up only while qk is low
+    xm_up = crossings(time, waves["xm"], (1 - SETTLE_SHARE) * vdd, "rise")
+    xm_up = xm_up[xm_up > max(qa_fall[0], qk_fall[0])] if len(qa_fall) and len(qk_fall) else []
+    _, qa = latest(qa_fall, xm_up)
+    xm, qk = latest(qk_fall, xm_up)
+    out["t_xm"] = median_of(xm - np.maximum(qa, qk), "xm rise")
+    return out
+
+
+def stack_fall(path, vdd):
+    """t_a (seconds) in the stack bench: from t = 0, a1 at its precharged level with nmode and nq2 fully
+    on, to a1 at SETTLE_SHARE vdd against pa1. The start state must hold meanwhile (clock and q1
+    low, q2 and mode high). The stack is on in full from t = 0, where a late mode would still be
+    rising past vdd/2: t_a reads short by that part of mode's edge."""
+    try:
+        data = measure.read_wave(path, least_columns=len(STACK_PROBES) + 1)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error)) from error
+    if data.shape[0] != len(STACK_PROBES) + 1:
+        raise CharacteriseError(f"{path}: {data.shape[0] - 1} waveforms, {len(STACK_PROBES)} expected")
+    time, waves = data[0], {name: data[index + 1] for index, name in enumerate(STACK_PROBES)}
+    if not waves["a1"][0] > (1 - SETTLE_SHARE / 2) * vdd:
+        raise CharacteriseError(f"{path}: a1 starts at {waves['a1'][0]:.3g} V, not at its precharged level")
+    falls = crossings(time, waves["a1"], SETTLE_SHARE * vdd, "fall")
+    if not len(falls):
+        raise CharacteriseError(f"{path}: a1 does not fall through the mode stack")
+    t_a = float(falls[0] - time[0])
+    # a1's fall couples the held q2 and mode down by a few hundred mV: the stack stays on above vdd/2
+    held = time <= falls[0]
+    for name, low, level in (("ck", True, SETTLE_SHARE), ("q1", True, SETTLE_SHARE), ("q2", False, 0.5), ("mode", False, 0.5)):
+        wave = waves[name][held]
+        if (wave.max() > level * vdd) if low else (wave.min() < level * vdd):
+            raise CharacteriseError(f"{path}: {name} leaves its start state before a1 has fallen")
+    return t_a
 
 
 def hold_times(time, waves, vdd, fin):
@@ -344,11 +469,16 @@ def collect(folder, log, vdd):
             if name.startswith("hold"):
                 point["hold_s"] = hold_times(time, waves, supply, fin)
                 continue
+            check_division(time, waves, supply, fin)
             point["delays"][f"{fin:.6g}"] = stage_delays(time, waves, supply, fin)
             if fin == DELAY_FREQUENCIES[0]:
                 rise, fall = clock_edges(time, waves, supply)
                 point["high_share"] = high_share(rise, fall, 1 / fin)
                 point["phases"] = phase_times(time, waves, supply)
-                point["mode_rise"] = modulus_path(time, waves, supply, fin)
+                point["phases_loop"] = phase_times(time, waves, supply, LOOP_SETTLE)
+            if fin == DELAY_FREQUENCIES[-1]:
+                point["modulus"] = modulus_delays(time, waves, supply, fin)
+
+        point["modulus"]["t_a"] = stack_fall(folder / f"stack_{supply:.2f}v.dat", supply)
         points.append(point)
     return points

@@ -1,31 +1,14 @@
-"""Dobet's timing model: stage delays and the divider's operating limits at one corner.
+"""Dobet's timing model"""
 
-The divider works while each of its blocks does:
-
-    fmax = min(f_buffer, f_loop, f_modulus)
-    fmin = max(f_highpass, f_hold)
-
-- f_buffer: the input buffer's clock must reach both rails, 0.1 V from each (the clock rows of the
-  design): vin_pp / 2 * |H(f)| = max(V_ck - 0.1, vdd - 0.1 - V_ck), with H the buffer's gain from
-  the VCO port to the clock and V_ck the clock's DC level. Above f_buffer the clock no longer
-  swings; below f_highpass (the same equation on the coupling capacitors' side) neither.
-- f_loop: every dynamic node of the E-TSPC 2/3 stage must come within a quarter supply of its rail
-  inside the clock phase that drives it: f_loop = min(share / t) over those transitions, with
-  share the phase's length in input periods (the clock's high share D, 1 - D, or 1).
-- f_modulus: the modulus path must keep up with its clocks. The first /2 stage toggles within
-  its clock's shortest period (2 input periods), the second within 4, and mode = mc . not(qa) .
-  not(qb), high for one /2 period of the 2/3 stage, must settle within it:
-  f_modulus = min(2 / t_div2a, 4 / t_div2b, 2 / t_mode). Where mode's edges fall against the
-  2/3 stage's decision (the modulus window, which depends on the path's delay in input periods,
-  not on a limit) is not modelled.
-- f_hold: a held dynamic node must keep its level for its longest phase, half an input period:
-  f_hold = 0.5 / t_hold.
-
-Each stage's delay is t(f) = a + b / f at a supply (the buffer's delay falls as the sine steepens;
-a clocked stage's hardly moves), and every figure runs log-linearly between the two supplies it was
-fitted at. Parameters come from model.characterise at the same corner; the model rejects an N,
-frequency or supply outside what it covers.
-"""
+# The divider works while each of its blocks does, at one corner:
+#     fmax = min(f_buffer, f_loop, f_modulus),  fmin = max(f_highpass, f_hold)
+# f_buffer, f_highpass: the buffer's clock reaches both rails within CLOCK_MARGIN_V,
+#   vin_pp / 2 * |H(f)| = max(V_ck - 0.1, vdd - 0.1 - V_ck), on either side of the gain's peak.
+# f_loop: each E-TSPC node of the 2/3 stage settles inside its clock phase, min(share / t), with t
+#   the median time to within 30 % of the supply from its rail (model.characterise.LOOP_SETTLE).
+# f_modulus: the /2 stages' rates and FFm's two timing conditions (above Divider.modulus_limits).
+# f_hold: a held node keeps its level for half an input period, 0.5 / t_hold.
+# Stage delays are t(f) = a + b / f at a supply, log-linear between the two supplies fitted.
 
 import math
 from dataclasses import dataclass, field
@@ -36,7 +19,13 @@ STAGES = ("buffer", "div23_by2", "div23_by3", "div2a", "div2b")
 CLOCK_MARGIN_V = 0.1
 # a dynamic node has settled within this share of the supply from its rail
 SETTLE_SHARE = 0.25
+# the loop limit's settling level: at a quarter the model read 6 to 13 % under the extracted core's
+# stepped fmax (tt, ss_cold, ff_hot, ff_cold), at 30 % within 6.1 % (doc/failures.md); the block
+# benches still measure the quarter-supply transitions too, for the geometric program's refit
+LOOP_SETTLE = 0.3
 PHASE_SHARES = ("high", "low", "period")
+# FFm's timing figures, named as in Divider.modulus_limits (model.characterise measures them)
+MODULUS_DELAYS = ("t_ck_qk", "t_ck_qk_fall", "t_qk_mode_rise", "t_qk_mode_fall", "t_a", "t_ck_q23", "t_q23_qa", "t_xm")
 # the longest held phase of a 2/3 stage node, in input periods
 HELD_PHASE = 0.5
 
@@ -55,8 +44,9 @@ class Supply:
     ac_gain: tuple
     delays: dict            # {fin: {stage: seconds}}
     high_share: float
-    phases: dict            # {transition: (seconds, "high" | "low" | "period")}
-    mode_rise: float        # seconds from the enabling /2 stage edge to mode settled
+    phases: dict            # {transition: (seconds, "high" | "low" | "period")}, to a quarter supply
+    phases_loop: dict       # as phases, to the loop limit's settling level
+    modulus: dict           # {name in MODULUS_DELAYS: seconds}, at the top delay frequency
     hold_s: float = math.inf
 
     def check(self):
@@ -75,10 +65,14 @@ class Supply:
                 raise ModelError(f"stage delays at {fin} Hz missing or not positive")
         if not 0.2 < self.high_share < 0.8:
             raise ModelError(f"clock high share {self.high_share} outside 0.2 to 0.8")
+        if not self.phases_loop or any(not (t > 0) or share not in PHASE_SHARES for t, share in self.phases_loop.values()):
+            raise ModelError("phase times at the loop limit's level missing or garbled")
         if not self.phases or any(not (t > 0) or share not in PHASE_SHARES for t, share in self.phases.values()):
             raise ModelError("phase times missing or garbled")
-        if not self.mode_rise > 0:
-            raise ModelError("modulus decode time missing or not positive")
+        if not isinstance(self.modulus, dict) or set(self.modulus) != set(MODULUS_DELAYS):
+            raise ModelError(f"modulus delays missing or garbled: {', '.join(MODULUS_DELAYS)} expected")
+        if any(not (t > 0) or not math.isfinite(t) for t in self.modulus.values()):
+            raise ModelError("modulus delays not positive and finite")
         if not self.hold_s > 0:
             raise ModelError("hold time not positive")
 
@@ -138,9 +132,10 @@ class Divider:
                     ac_gain=tuple(p["ac_gain"]), delays={float(f): dict(d) for f, d in p["delays"].items()},
                     high_share=float(p["high_share"]),
                     phases={k: (float(v[0]), v[1]) for k, v in p["phases"].items()},
-                    mode_rise=float(p["mode_rise"]),
+                    phases_loop={k: (float(v[0]), v[1]) for k, v in p["phases_loop"].items()},
+                    modulus={name: float(t) for name, t in p["modulus"].items()},
                     hold_s=float(p.get("hold_s", math.inf))))
-        except (KeyError, TypeError, ValueError, IndexError) as error:
+        except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
             raise ModelError(f"parameters garbled: {error!r}") from error
         return cls(corner, supplies)
 
@@ -213,19 +208,47 @@ class Divider:
     def loop_limits(self, supply):
         """{transition: limit (Hz)} of the 2/3 stage's dynamic nodes at one supply."""
         share = {"high": supply.high_share, "low": 1 - supply.high_share, "period": 1.0}
-        return {name: share[phase] / seconds for name, (seconds, phase) in supply.phases.items()}
+        return {name: share[phase] / seconds for name, (seconds, phase) in supply.phases_loop.items()}
 
     def loop_limit(self, vdd):
         return self._over_supply(vdd, lambda s: min(self.loop_limits(s).values()))
 
+    # The /2 stages toggle within their clocks' shortest periods, 2 T and 4 T (T: input period).
+    # FFm (clocked by qk's rise, output mode) must meet two conditions:
+    #   mode before the decision, each edge, the later binding:
+    #     d_rise = t_ck_qk + t_qk_mode_rise,  d_fall = t_ck_qk + t_qk_mode_fall
+    #     max(d_rise, d_fall) + t_a <= 2 T                  ->  f_mode = 2 / (max(d_rise, d_fall) + t_a)
+    #   xm settled before the qk rise 2 T after the period in which q23's rise made qa fall:
+    #     t_ck_q23 + t_q23_qa + t_xm <= 2 T + t_ck_qk      ->  f_setup = 2 / (t_ck_q23 - t_ck_qk + t_q23_qa + t_xm)
+    #   and xm's pull-up opens only once qk is low, one T after its rise at its own delays:
+    #     T + t_ck_qk_fall + t_xm <= 2 T + t_ck_qk          ->  f_open = 1 / (t_ck_qk_fall - t_ck_qk + t_xm)
+    def modulus_limits(self, supply):
+        """{part: limit (Hz)} of the modulus path at one supply, from its delays at the top frequency."""
+        stages, m = supply.delays[self.frequencies[-1]], supply.modulus
+        d_rise = m["t_ck_qk"] + m["t_qk_mode_rise"]
+        d_fall = m["t_ck_qk"] + m["t_qk_mode_fall"]
+        f_mode = 2 / (max(d_rise, d_fall) + m["t_a"])
+        setup = m["t_ck_q23"] - m["t_ck_qk"] + m["t_q23_qa"] + m["t_xm"]
+        opening = m["t_ck_qk_fall"] - m["t_ck_qk"] + m["t_xm"]
+        if not (setup > 0 and opening > 0):
+            raise ModelError(f"xm settles {setup * 1e12:.3g} ps after the sampling edge's time less the "
+                             f"path, {opening * 1e12:.3g} ps after qk's fall less its rise: the modulus "
+                             "delays are garbled")
+        return {"div2a": 2 / stages["div2a"], "div2b": 4 / stages["div2b"],
+                "mode": f_mode, "setup": 2 / setup, "open": 1 / opening}
+
+    def modulus_parts(self, vdd):
+        """{part: limit (Hz)} of the modulus path at vdd."""
+        return {name: self._over_supply(vdd, lambda s, name=name: self.modulus_limits(s)[name])
+                for name in ("div2a", "div2b", "mode", "setup", "open")}
+
     def modulus_limit(self, vdd):
-        top = self.frequencies[-1]
+        return self._over_supply(vdd, lambda s: min(self.modulus_limits(s).values()))
 
-        def figure(supply):
-            stages = supply.delays[top]
-            return min(2 / stages["div2a"], 4 / stages["div2b"], 2 / supply.mode_rise)
-
-        return self._over_supply(vdd, figure)
+    def modulus_binding(self, vdd):
+        """The part of the modulus limit that binds at vdd."""
+        parts = self.modulus_parts(vdd)
+        return min(parts, key=parts.get)
 
     def hold_limit(self, vdd):
         """Lowest frequency at which the held nodes keep their level (Hz; 0 where none drifts)."""
