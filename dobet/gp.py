@@ -108,6 +108,23 @@ def posynomial(value):
     return value if isinstance(value, Posynomial) else Posynomial([value])
 
 
+def condense(function, point):
+    """The monomial that equals a posynomial at point and lies under it everywhere else (the
+    arithmetic-geometric mean bound), so that f <= condense(g, x) implies f <= g: a deadline that
+    is a posynomial, solved by a sequence of programs condensed at each one's solution."""
+    terms = posynomial(function).terms
+    values = [term.value(point) for term in terms]
+    total = sum(values)
+    if not (math.isfinite(total) and total > 0):
+        raise GPError(f"cannot condense at a point where the posynomial is {total}")
+    result = Monomial(1.0)
+    for term, value in zip(terms, values):
+        share = value / total
+        if share > 0:
+            result = result * (term / share) ** share
+    return result
+
+
 @dataclass
 class LogSumExp:
     """log(sum_k exp(A_k . y + b_k)), the convex form of a posynomial in y = log x."""
@@ -164,22 +181,34 @@ class Program:
                 names.update(term.exponents)
         return sorted(names)
 
-    def solve(self, start=None, tolerance=1e-12, iterations=1000):
+    def solve(self, start=None, tolerance=1e-12, iterations=1000, restarts=3):
+        """The optimum; SLSQP that stops short at a feasible point (its line search or iteration
+        limit) starts again from there, at most restarts times, and a feasible point that a restart
+        no longer moves (within 1e-9 in log) is taken as the optimum."""
         names = self.variables()
         if not names:
             raise GPError("the program has no variables")
         objective = LogSumExp.of(self.objective, names)
         constraints = {name: LogSumExp.of(function, names) for name, function in self.constraints.items()}
-        y0 = np.array([math.log((start or {}).get(name, 1.0)) for name in names])
+        y = np.array([math.log((start or {}).get(name, 1.0)) for name in names])
 
         conditions = [{"type": "ineq", "fun": lambda y, c=c: -c.value(y), "jac": lambda y, c=c: -c.gradient(y)}
                       for c in constraints.values()]
-        result = minimize(objective.value, y0, jac=objective.gradient, method="SLSQP", constraints=conditions,
-                          options={"ftol": tolerance, "maxiter": iterations})
+        settled, previous = False, None
+        for _attempt in range(restarts + 1):
+            result = minimize(objective.value, y, jac=objective.gradient, method="SLSQP", constraints=conditions,
+                              options={"ftol": tolerance, "maxiter": iterations})
+            slack = {name: -c.value(result.x) for name, c in constraints.items()}
+            worst = min(slack.values(), default=0.0)
+            if result.success or worst < -1e-6:
+                break
+            settled = previous is not None and abs(result.fun - previous) < 1e-9
+            if settled:
+                break
+            previous = result.fun
+            y = result.x
         y = result.x
-        slack = {name: -c.value(y) for name, c in constraints.items()}
-        worst = min(slack.values(), default=0.0)
-        if not result.success or worst < -1e-6:
+        if not (result.success or settled) or worst < -1e-6:
             raise GPError(f"no solution: {result.message} (worst constraint violated by {-worst:.3g} in log)")
 
         # multipliers of the nearly active constraints, from the stationarity condition

@@ -1,28 +1,4 @@
-"""The 2/3 stage's delay model refitted to the stage's own simulated delays
-
-The device tables of gp/fit.json (single devices stepped by 5 ps gate edges into a fixed load)
-give each switching branch of the stage 0.69 R C, its 50 % delay. The model bench
-(model/characterise.py) measures on the extracted core, at a corner, the time from a clock edge
-(ck at half supply) until an E-TSPC node is within a quarter supply of its rail. Each such
-transition is a path of branches started by one clock edge (TRANSITIONS). The refit keeps the
-program's form and fits one factor on each kind of branch (size_div23.BRANCH_KINDS) and one
-clock term in place of the 15 ps clock slope:
-
-    t(transition) = t_clock + sum over its branches of k_kind * 0.69 R C
-
-by least squares of the relative error over both sizing corners (ss_hot and ss_cold, 1.62 V),
-each branch with that corner's own device tables at the widths that the simulated netlist
-carries. The factors hold what the tables leave out: the quarter-supply end point (ln 4 / ln 2
-for one RC), input edges of tens of ps instead of 5 ps, and the extracted wiring.
-
-    python3 -m gp.stage_fit HOT/model_params.json COLD/model_params.json
-    python3 -m gp.stage_fit --run
-
-read the model bench's parameters of the two corners (or run the bench, search off, into
-build/gp_ref) and write gp/stage_fit.json: the simulated figures, the widths they were simulated
-at, the fitted factors and the worst error. Each load refits the stored figures and checks that
-the stored factors reproduce them.
-"""
+"""The 2/3 stage's delays refitted to its simulated transitions"""
 
 import argparse
 import json
@@ -36,20 +12,25 @@ import numpy as np
 from scipy.optimize import nnls
 
 from gp import characterise, size_div23
+from gp import wires as wire_table
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGE_FIT = size_div23.STAGE_FIT
 GENERATOR = "gp/stage_fit.py"
 SIZING_CORNERS = characterise.DELAY_CORNERS
 VDD = 1.62
-# predicted transitions must lie within this share of the simulated ones (the fit's worst is
-# 10.5 %, b2's precharge at ss_cold)
+# predicted transitions must lie within this share of the simulated ones
 TOLERANCE = 0.11
 # factors and clock term of a reloaded fit must equal a fresh refit of its figures this closely
 REFIT_REL = 1e-6
 FIT_FREQUENCY = "1e+09"    # the model bench takes its phase times from the 1 GHz run
+SUBCIRCUIT = "dobet_div23"
+SIMULATED_BY = ("signoff sim signoff/dobet.toml model --corner CORNER --samples 0 --at search=0 "
+                "(model bench on the extracted dobet_core; model_params.json)")
 
-# transition of the model bench: (clock edge it starts from, branches of the path it ends)
+# transition of the model bench: (clock edge it starts from, branches of the path it ends). The
+# bench takes the median over a run with mc = 1, so each is the /2 case: a1 rises in the (0, 1)
+# state, with nq2's channel where nq2 sits on a1 (without m1), and falls through nq1.
 TRANSITIONS = {
     "b1_fall": ("rise", ["b1_fall"]),
     "q1_rise": ("rise", ["b1_fall", "q1_rise"]),
@@ -64,8 +45,7 @@ TRANSITIONS = {
     "a2_rise": ("fall", ["a2_rise"]),
     "a2_fall": ("rise", ["q1_fall", "qn1_rise", "a2_fall"]),
 }
-# the 2/3 stage's delay, ck rising to q23 rising through half supply: a check, not fitted
-STAGE_PATH = ["b1_fall", "q1_rise", "qn1_fall", "q23_rise"]
+STAGE_PATH = size_div23.STAGE_PATH
 
 
 class StageFitError(ValueError):
@@ -167,6 +147,73 @@ def runs_from(paths=None, run=False, out=ROOT / "build" / "gp_ref"):
     return runs
 
 
+def netlist_devices(path, subcircuit=SUBCIRCUIT):
+    """{instance: (nodes, width)} of the program's devices in a netlist, a mirrored stack's second
+    halves ("b") included."""
+    path = Path(path)
+    try:
+        lines = wire_table.card_lines(path.read_text())
+    except (OSError, wire_table.WireError) as error:
+        raise StageFitError(f"{path}: cannot read the netlist ({error})") from error
+    devices, inside, found = {}, False, False
+    for line in lines:
+        words = line.split(";")[0].lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subcircuit
+            found = found or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] == "x" and device_of(words[0]) in size_div23.DEVICES:
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            nodes = [word for word in words[1:] if "=" not in word]
+            try:
+                width = float(parameters["w"])
+            except (KeyError, ValueError) as error:
+                raise StageFitError(f"{path}: {words[0]} has no readable width") from error
+            if words[0] in devices or not positive(width) or len(nodes) != 5:
+                raise StageFitError(f"{path}: {words[0]} twice, of width {width} or not on 4 nodes and a model")
+            devices[words[0]] = (nodes, width)
+    if not found:
+        raise StageFitError(f"{path}: no subcircuit {subcircuit}")
+    return devices
+
+
+def device_of(instance):
+    """The program's device of a netlist instance: xnq2 and its mirrored half xnq2b are nq2."""
+    name = instance[1:]
+    if name not in size_div23.DEVICES and name.endswith("b") and size_div23.STACK_OF.get(name[:-1]):
+        return name[:-1]
+    return name
+
+
+def netlist_widths(path, subcircuit=SUBCIRCUIT):
+    """{device: width in um} of the program's devices in the netlist that was drawn and simulated
+    (a mirrored stack's two halves added); the flip-flops' devices must all be there, FFm's where
+    drawn."""
+    widths = {}
+    for instance, (_nodes, width) in netlist_devices(path, subcircuit).items():
+        name = device_of(instance)
+        widths[name] = round(widths.get(name, 0.0) + width, 6)
+    missing = [name for name in size_div23.FLIP_FLOPS if name not in widths]
+    if missing:
+        raise StageFitError(f"{path}: devices {', '.join('x' + name for name in missing)} missing")
+    return widths
+
+
+def netlist_form(path, subcircuit=SUBCIRCUIT):
+    """The form a netlist draws: the modulus device on a1, and the stacks with mirrored halves."""
+    devices = netlist_devices(path, subcircuit)
+    on_a1 = [device_of(instance) for instance, (nodes, _w) in devices.items()
+             if device_of(instance) in ("nq2", "nmode") and "a1" in (nodes[0], nodes[2])]
+    if len(set(on_a1)) != 1:
+        raise StageFitError(f"{path}: the modulus device on a1 is not one of nq2 and nmode: {on_a1}")
+    mirrored = {size_div23.STACK_OF[device_of(instance)] for instance in devices if device_of(instance) != instance[1:]}
+    try:
+        return size_div23.Form(on_a1[0], frozenset(mirrored))
+    except size_div23.FormError as error:
+        raise StageFitError(f"{path}: {error}") from error
+
+
 # ---- the program's delays at a corner
 
 
@@ -188,55 +235,105 @@ def corner_fit(fit, tables):
         for kind in "np":
             for quantity in ("r", "cg", "cd"):
                 own[f"{quantity}_{kind}"] = characterise.fit_monomial(widths, tables[f"{quantity}_{kind}"])
-        own["stack_n"] = tables["stack_n"]
+            own[f"stack_{kind}"] = tables[f"stack_{kind}"]
     except (KeyError, TypeError, ValueError) as error:
         raise StageFitError(f"device tables garbled: {error!r}") from error
     return size_div23.check_fit(own)
 
 
-def corner_models(fit_path=size_div23.FIT):
-    """{corner: Models} with each sizing corner's own device tables."""
+def corner_fits(fit_path=size_div23.FIT):
+    """{corner: fit} with each sizing corner's own device tables."""
     fit, corners = device_document(fit_path)
-    return {name: size_div23.Models(corner_fit(fit, corners[name])) for name in SIZING_CORNERS}
+    return {name: corner_fit(fit, corners[name]) for name in SIZING_CORNERS}
 
 
-def branch_values(models, widths, factors=None):
-    """Seconds of each branch at given widths."""
-    return {name: delay.value(widths) for name, delay in size_div23.branch_delays(models, factors).items()}
+def corner_models(fit_path=size_div23.FIT, present=None, form=size_div23.DRAWN):
+    """{corner: Models} with each sizing corner's own device tables, for the devices given."""
+    return {name: size_div23.Models(fit, present, form) for name, fit in corner_fits(fit_path).items()}
 
 
-def transitions(models, widths, timing):
+def core_form(core):
+    try:
+        return size_div23.Form.of(core.get("form"))
+    except size_div23.FormError as error:
+        raise StageFitError(f"core {core.get('name')}: {error}") from error
+
+
+def core_wires(core):
+    """{net: farads} of a core: every net that its devices touch (in its form) must be in its own
+    wire table, and DIV2a's where it has FFm."""
+    nets = core["wires"]["nets_f"]
+    form = core_form(core)
+    present = set(core["widths_um"])
+    needed = [net for node, terms in size_div23.nodes(form).items() if any(name in present for name, _t in terms)
+              for net in size_div23.wire_nets(form, node)]
+    if "px2" in present:
+        needed += list(size_div23.DIV2A_NODES)
+    missing = [net for net in needed if net not in nets]
+    if missing:
+        raise StageFitError(f"core {core['name']}: its wire table lacks {', '.join(missing)}")
+    return {net: nets[net] for net in needed}
+
+
+def branch_values(models, wires, widths, factors=None):
+    """Seconds of each branch that the devices allow, at given widths."""
+    return {name: delay.value(widths) for name, delay in size_div23.branch_delays(models, wires, factors).items()}
+
+
+def transitions(models, wires, widths, timing):
     """Predicted seconds of each model bench transition under a timing."""
-    branches = branch_values(models, widths, timing.factors)
+    branches = branch_values(models, wires, widths, timing.factors)
     return {name: timing.clock + sum(branches[b] for b in path) for name, (_edge, path) in TRANSITIONS.items()}
 
 
-def stage_delay(models, widths, timing):
+def stage_delay(models, wires, widths, timing):
     """Predicted ck-rise to q23-rise delay of the 2/3 stage."""
-    branches = branch_values(models, widths, timing.factors)
+    branches = branch_values(models, wires, widths, timing.factors)
     return timing.clock + sum(branches[b] for b in STAGE_PATH)
+
+
+class Core:
+    """One drawn core's figures with what its delays need: widths, wires and device models."""
+
+    def __init__(self, entry, fits):
+        self.entry = entry
+        self.name = entry["name"]
+        self.widths = entry["widths_um"]
+        self.form = core_form(entry)
+        self.wires = core_wires(entry)
+        self.models = {corner: size_div23.Models(fit, self.widths, self.form) for corner, fit in fits.items()}
+        self.runs = entry["corners"]
+
+
+def cores_of(document, fit_path=size_div23.FIT):
+    fits = corner_fits(fit_path)
+    return [Core(entry, fits) for entry in document["cores"]]
 
 
 # ---- the fit
 
 
-def fit_timing(runs, models, widths):
-    """Factors per branch kind and the clock term, least squares of the relative error."""
+def fit_timing(cores):
+    """Factors per branch kind and the clock term, least squares of the relative error over every
+    core's transitions at both sizing corners."""
     columns = size_div23.KINDS + ["clock"]
-    rows, labels = [], []
-    for corner in SIZING_CORNERS:
-        branches = branch_values(models[corner], widths)
-        for name, (_edge, path) in TRANSITIONS.items():
-            row = dict.fromkeys(columns, 0.0)
-            for branch in path:
-                row[size_div23.BRANCH_KINDS[branch]] += branches[branch]
-            row["clock"] = 1.0
-            simulated = runs[corner]["phases_s"][name]
-            rows.append([row[key] / simulated for key in columns])
-            labels.append((corner, name))
+    rows = []
+    for core in cores:
+        for corner in SIZING_CORNERS:
+            branches = branch_values(core.models[corner], core.wires, core.widths)
+            for name, (_edge, path) in TRANSITIONS.items():
+                row = dict.fromkeys(columns, 0.0)
+                for branch in path:
+                    row[size_div23.BRANCH_KINDS[branch]] += branches[branch]
+                row["clock"] = 1.0
+                simulated = core.runs[corner]["phases_s"][name]
+                rows.append([row[key] / simulated for key in columns])
     matrix = np.array(rows)
     # scale each column to about one so that seconds and plain factors weigh alike
     scale = matrix.max(axis=0)
+    if not np.all(scale > 0):
+        unused = [key for key, top in zip(columns, scale) if not top > 0]
+        raise StageFitError(f"no transition holds a branch of {', '.join(unused)}")
     solution, _residual = nnls(matrix / scale, np.ones(len(rows)))
     solution = solution / scale
     values = dict(zip(columns, solution.tolist()))
@@ -244,25 +341,29 @@ def fit_timing(runs, models, widths):
     if missing:
         raise StageFitError(f"the figures do not determine {', '.join(missing)} (fitted to zero)")
     clock = values.pop("clock")
-    return refit_timing(values, clock, runs)
+    return refit_timing(values, clock, high_shares(cores))
 
 
-def refit_timing(factors, clock, runs, corner=None):
-    """The refitted timing with the clock's measured shares: one corner's, or for the sizing the
-    shorter high and the shorter low phase of the two corners."""
-    names = [corner] if corner else SIZING_CORNERS
-    high = min(runs[name]["high_share"] for name in names)
-    low = min(1 - runs[name]["high_share"] for name in names)
-    return size_div23.Timing(dict(factors), clock, high, low, f"refit at {corner}" if corner else "refit")
+def high_shares(cores):
+    return [core.runs[corner]["high_share"] for core in cores for corner in SIZING_CORNERS]
 
 
-def errors(runs, models, widths, timing):
-    """{(corner, transition): predicted / simulated - 1}."""
+def refit_timing(factors, clock, shares, name="refit"):
+    """The refitted timing with the clock's measured shares: the shorter high and the shorter low
+    phase of those given."""
+    high = min(shares)
+    low = min(1 - share for share in shares)
+    return size_div23.Timing(dict(factors), clock, high, low, name)
+
+
+def errors(cores, timing):
+    """{(core, corner, transition): predicted / simulated - 1}."""
     out = {}
-    for corner in SIZING_CORNERS:
-        predicted = transitions(models[corner], widths, timing)
-        for name, simulated in runs[corner]["phases_s"].items():
-            out[(corner, name)] = predicted[name] / simulated - 1
+    for core in cores:
+        for corner in SIZING_CORNERS:
+            predicted = transitions(core.models[corner], core.wires, core.widths, timing)
+            for name, simulated in core.runs[corner]["phases_s"].items():
+                out[(core.name, corner, name)] = predicted[name] / simulated - 1
     return out
 
 
@@ -274,39 +375,70 @@ def worst(table):
 # ---- the file
 
 
-def document_for(runs, models, widths, timing, sources):
-    (corner, name), error = worst(errors(runs, models, widths, timing))
+def core_entry(name, widths, wires_path, runs, netlist, form, simulated_by=SIMULATED_BY):
+    """A core as stored: what was simulated, its form and widths and its own wire table's figures."""
+    wires_path = Path(wires_path)
+    nets = wire_table.load(wires_path)
+    document = json.loads(wires_path.read_text())
+    return {"name": name, "netlist": netlist, "simulated_by": simulated_by, "form": form.entry(),
+            "widths_um": dict(widths),
+            "wires": {"table": str(wires_path), "source": document.get("source"), "nets_f": nets},
+            "corners": {corner: runs[corner] for corner in SIZING_CORNERS}}
+
+
+def document_for(entries, timing, command, fit_path=size_div23.FIT):
+    cores = [Core(entry, corner_fits(fit_path)) for entry in entries]
+    (core, corner, name), error = worst(errors(cores, timing))
     return {
-        "generated": f"by {GENERATOR} (python3 -m gp.stage_fit {' '.join(sources)}); do not edit",
-        "simulated_by": "signoff sim signoff/dobet.toml model --corner CORNER --samples 0 --at search=0 "
-                        "(model bench on the extracted dobet_core; model_params.json)",
+        "generated": f"by {GENERATOR} (python3 -m gp.stage_fit {command}); do not edit",
         "vdd": VDD,
-        "widths_um": widths,
-        "corners": {corner_name: runs[corner_name] for corner_name in SIZING_CORNERS},
         "tolerance": TOLERANCE,
+        "cores": entries,
         "fit": {"factors": timing.factors, "clock_s": timing.clock},
-        "worst_error": {"corner": corner, "transition": name, "error": error},
+        "worst_error": {"core": core, "corner": corner, "transition": name, "error": error},
     }
 
 
-def check_document(document):
-    """The stage fit's figures, widths and factors; raise StageFitError where any is missing or garbled."""
-    if not isinstance(document, dict) or GENERATOR not in str(document.get("generated", "")):
-        raise StageFitError(f"not a stage fit written by {GENERATOR}")
-    widths = document.get("widths_um")
-    if not (isinstance(widths, dict) and set(widths) == set(size_div23.DEVICES)
+def check_core(entry):
+    if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"]:
+        raise StageFitError(f"a core without a name: {str(entry)[:200]}")
+    name = entry["name"]
+    core_form(entry)
+    widths = entry.get("widths_um")
+    if not (isinstance(widths, dict) and set(size_div23.FLIP_FLOPS) <= set(widths) <= set(size_div23.DEVICES)
             and all(positive(w) for w in widths.values())):
-        raise StageFitError(f"widths missing or garbled: {widths!r}")
-    corners = document.get("corners")
+        raise StageFitError(f"core {name}: widths missing or garbled: {widths!r}")
+    nets = (entry.get("wires") or {}).get("nets_f") if isinstance(entry.get("wires"), dict) else None
+    if not (isinstance(nets, dict) and nets and all(positive(v) for v in nets.values())):
+        raise StageFitError(f"core {name}: wire figures missing or garbled")
+    corners = entry.get("corners")
     if not isinstance(corners, dict) or set(corners) != set(SIZING_CORNERS):
-        raise StageFitError(f"figures of {', '.join(SIZING_CORNERS)} missing")
+        raise StageFitError(f"core {name}: figures of {', '.join(SIZING_CORNERS)} missing")
     for corner, figures in corners.items():
         phases = figures.get("phases_s") if isinstance(figures, dict) else None
         if not (isinstance(phases, dict) and set(phases) == set(TRANSITIONS)
                 and all(positive(t) for t in phases.values())):
-            raise StageFitError(f"{corner}: simulated transitions missing or garbled: {phases!r}")
+            raise StageFitError(f"core {name} {corner}: simulated transitions missing or garbled: {phases!r}")
         if not (positive(figures.get("high_share")) and 0.2 < figures["high_share"] < 0.8):
-            raise StageFitError(f"{corner}: clock high share missing or garbled")
+            raise StageFitError(f"core {name} {corner}: clock high share missing or garbled")
+        div23 = figures.get("div23_s")
+        if not (isinstance(div23, dict) and all(positive(div23.get(key)) for key in ("by2", "by3"))):
+            raise StageFitError(f"core {name} {corner}: 2/3 stage delays missing or garbled")
+    return entry
+
+
+def check_document(document):
+    """The stage fit's cores and factors; raise StageFitError where any is missing or garbled."""
+    if not isinstance(document, dict) or GENERATOR not in str(document.get("generated", "")):
+        raise StageFitError(f"not a stage fit written by {GENERATOR}")
+    entries = document.get("cores")
+    if not isinstance(entries, list) or not entries:
+        raise StageFitError("no cores")
+    for entry in entries:
+        check_core(entry)
+    names = [entry["name"] for entry in entries]
+    if len(set(names)) != len(names):
+        raise StageFitError(f"a core given twice: {names}")
     fit = document.get("fit")
     factors = fit.get("factors") if isinstance(fit, dict) else None
     if not (isinstance(factors, dict) and set(factors) == set(size_div23.KINDS)
@@ -314,30 +446,31 @@ def check_document(document):
         raise StageFitError(f"factors or clock term missing or garbled: {fit!r}")
     if document.get("tolerance") != TOLERANCE:
         raise StageFitError(f"tolerance {document.get('tolerance')!r}, {TOLERANCE} expected")
-    return refit_timing(factors, float(fit["clock_s"]), corners)
+    shares = [entry["corners"][corner]["high_share"] for entry in entries for corner in SIZING_CORNERS]
+    return refit_timing(factors, float(fit["clock_s"]), shares)
 
 
 def load(path=STAGE_FIT, fit_path=size_div23.FIT):
     """The refitted timing of a stage fit file, after checking that it reproduces its own figures:
-    every stored transition within TOLERANCE, and the stored factors equal to a fresh refit."""
+    every stored transition of every core within TOLERANCE, and the stored factors equal to a
+    fresh refit."""
     path = Path(path)
     document = read_json(path, "the stage fit")
     try:
         timing = check_document(document)
-        verify(document, timing, corner_models(fit_path))
+        verify(cores_of(document, fit_path), timing)
     except StageFitError as error:
         raise StageFitError(f"{path}: {error}") from error
     return timing, document
 
 
-def verify(document, timing, models):
+def verify(cores, timing):
     """Raise StageFitError unless the timing reproduces the stored figures and equals their refit."""
-    runs, widths = document["corners"], document["widths_um"]
-    (corner, name), error = worst(errors(runs, models, widths, timing))
+    (core, corner, name), error = worst(errors(cores, timing))
     if abs(error) > TOLERANCE:
-        raise StageFitError(f"{corner} {name}: predicted {error:+.1%} off the simulated figure "
+        raise StageFitError(f"core {core} {corner} {name}: predicted {error:+.1%} off the simulated figure "
                             f"(tolerance {TOLERANCE:.0%})")
-    refit = fit_timing(runs, models, widths)
+    refit = fit_timing(cores)
     for key in size_div23.KINDS:
         if not math.isclose(refit.factors[key], timing.factors[key], rel_tol=REFIT_REL):
             raise StageFitError(f"factor {key} = {timing.factors[key]:.6g}, its figures give {refit.factors[key]:.6g}")
@@ -345,30 +478,61 @@ def verify(document, timing, models):
         raise StageFitError(f"clock term {timing.clock:.6g} s, its figures give {refit.clock:.6g} s")
 
 
+def newest_core(document):
+    """The core added last: the drawing that stands."""
+    return document["cores"][-1]
+
+
+def refit(entries, command, out, fit_path=size_div23.FIT):
+    """Fit the cores, check the result and write it; the timing and the document."""
+    cores = [Core(check_core(entry), corner_fits(fit_path)) for entry in entries]
+    timing = fit_timing(cores)
+    verify(cores, timing)
+    document = document_for(entries, timing, command, fit_path)
+    Path(out).write_text(json.dumps(document, indent=1) + "\n")
+    return timing, document
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Refit the 2/3 stage's delay model to the model bench's figures.")
-    parser.add_argument("params", nargs="*", help="model_params.json of ss_hot and ss_cold (model bench, search=0)")
-    parser.add_argument("--run", action="store_true", help="run the model bench at both corners into build/gp_ref")
-    parser.add_argument("--out", default=str(STAGE_FIT), help="stage fit file to write")
+    parser = argparse.ArgumentParser(
+        description="Refit the 2/3 stage's delay model to the model bench's transitions of every drawn core "
+                    "(clock edge at half supply to a quarter supply from the rail, ss_hot and ss_cold, 1.62 V).")
+    commands = parser.add_subparsers(dest="command", required=True)
+    again = commands.add_parser("refit", help="refit the stored cores with the present form")
+    add = commands.add_parser("add", help="add or replace a core's figures, then refit every core")
+    add.add_argument("name", help="name of the core (one per drawing)")
+    add.add_argument("params", nargs="*", help="model_params.json of ss_hot and ss_cold (model bench, search=0)")
+    add.add_argument("--run", action="store_true", help="run the model bench at both corners into build/gp_ref")
+    add.add_argument("--netlist", default="spice/dobet_div23.spice", help="the netlist the core was drawn from")
+    add.add_argument("--wires", default=str(size_div23.WIRES), help="wire table of the core's extraction")
+    for sub in (again, add):
+        sub.add_argument("--stage-fit", default=str(STAGE_FIT), help="stage fit file to read and write")
     args = parser.parse_args(argv)
     try:
-        runs = runs_from(args.params, args.run)
-        models = corner_models()
-        widths = size_div23.grid_widths()
-        timing = fit_timing(runs, models, widths)
-        sources = ["--run"] if args.run else [str(p) for p in args.params]
-        document = document_for(runs, models, widths, timing, sources)
-        verify(document, timing, models)
-    except (StageFitError, size_div23.FitError) as error:
+        document = read_json(args.stage_fit, "the stage fit") if Path(args.stage_fit).exists() or \
+            args.command == "refit" else {"cores": []}
+        entries = [entry for entry in document.get("cores", []) if isinstance(entry, dict)]
+        if args.command == "add":
+            runs = runs_from(args.params, args.run)
+            widths = netlist_widths(args.netlist)
+            entry = core_entry(args.name, widths, args.wires, runs, args.netlist, netlist_form(args.netlist))
+            entries = [e for e in entries if e.get("name") != args.name] + [entry]
+            sources = "--run" if args.run else " ".join(str(p) for p in args.params)
+            command = f"add {args.name} --netlist {args.netlist} --wires {args.wires} {sources}"
+        else:
+            command = "refit"
+        timing, document = refit(entries, command, args.stage_fit)
+    except (StageFitError, size_div23.FitError, wire_table.WireError) as error:
         print(f"stage_fit: error: {error}", file=sys.stderr)
         return 1
     for key, value in timing.factors.items():
         print(f"stage_fit: factor {key:18s} {value:.4g}")
-    print(f"stage_fit: clock term {timing.clock * 1e12:.1f} ps (was {size_div23.CLOCK_SLOPE * 1e12:.0f} ps)")
+    print(f"stage_fit: clock term {timing.clock * 1e12:.1f} ps")
+    print(f"stage_fit: cores {', '.join(entry['name'] for entry in entries)}")
     worst_error = document["worst_error"]
-    print(f"stage_fit: worst error {worst_error['error']:+.1%} ({worst_error['corner']} {worst_error['transition']})")
-    Path(args.out).write_text(json.dumps(document, indent=1) + "\n")
-    print(f"stage_fit: wrote {args.out}")
+    print(f"stage_fit: worst error {worst_error['error']:+.1%} ({worst_error['core']} {worst_error['corner']} "
+          f"{worst_error['transition']})")
+    print(f"stage_fit: wrote {args.stage_fit}")
     return 0
 
 

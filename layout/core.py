@@ -12,6 +12,7 @@ under a MIM's bottom plate). Each block lists its devices and the tracks of its 
 its function, so a device is one more line there. Rules: sky130A's KLayout and Magic decks.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -31,6 +32,8 @@ FEED = 0.8          # met4 feed pitch at the middle of the channel (0.4 wide)
 H_N, H_P = 2.0, 2.1  # tallest finger of the nfet and pfet rows
 Y_ND = 0.80         # bottom of the nfet diffusions (vss rail 0..0.48, tap 0.035..0.445)
 PAD = 0.46          # gate contact above the diffusion: 0.13 poly end, 0.33 pad
+OVER = 0.05         # a stack's pad over its own diffusion sits this much higher
+STACK_SPACE = 0.66  # a stack's last pad to the next device's gate pad: npc.2 between their npc
 
 
 def snap(value):
@@ -106,6 +109,110 @@ def mos(kind, w, l, nf):
                 square(cell, MCON, x, li[0] + y, 0.17)
             box(cell, M1, x - 0.13, li[0], x + 0.13, li[1])
     return _cells[name], wf, columns, pad_y, li
+
+
+def stack(kind, w, l, count, contacted=False):
+    """count MOSFETs of width w in series on one diffusion.
+
+    Local frame as mos(): the first gate's pad at x = 0, the end contacts at columns[0] and
+    columns[-1]; the last gate's pad lies right of the second end, the gates between have their
+    pads straight above them. Without contacts between the gates (the default) they sit 0.54 apart
+    and the inner nodes are bare diffusion; contacted (two devices only) the inner node gets a
+    contact column. Returns (cell, width, columns, gate pad x list, pad centre y, column y range).
+    """
+    wf = snap(w)
+    assert 0.42 <= wf <= (H_N if kind == "n" else H_P) + 1e-9 and count >= 2 and l == 0.15, (kind, w, count)
+    assert not contacted or count == 2, "a contacted stack has two devices"
+    first = PITCH
+    step = PITCH if contacted else 0.54
+    gates = [first + 0.24 + k * step for k in range(count)]
+    columns = [first] + ([first + PITCH] if contacted else []) + [snap(gates[-1] + 0.24)]
+    pads = [0.0] + gates[1:-1] + [snap(columns[-1] + PITCH)]
+    pad_y = wf + 0.13 + 0.165
+    li = (cuts(wf, 0.17, 0.17, 0.06)[0] - 0.085 - 0.1, cuts(wf, 0.17, 0.17, 0.06)[-1] + 0.085 + 0.1)
+    name = f"{kind}stack{count}{'c' if contacted else ''}_w{w:g}".replace(".", "p")
+    if name not in _cells:
+        cell = _cells[name] = gdstk.Cell(name)
+        box(cell, DIFF, columns[0] - 0.145, 0, columns[-1] + 0.145, wf)
+        for x in gates:
+            box(cell, POLY, x - 0.075, -0.13, x + 0.075, pad_y + 0.165)
+        # the end gates reach their pads by a bar over the end contact
+        box(cell, POLY, -0.165, pad_y - 0.165, gates[0] + 0.075, pad_y + 0.165)
+        box(cell, POLY, gates[-1] - 0.075, pad_y - 0.165, pads[-1] + 0.165, pad_y + 0.165)
+        for x in pads:
+            # a pad over the diffusion keeps its contact 0.235 off it (licon.9)
+            y = pad_y + (OVER if x in gates else 0)
+            if x in gates:
+                box(cell, POLY, x - 0.075, pad_y, x + 0.075, y + 0.165)
+            box(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+            square(cell, LICON, x, y, 0.17)
+            square(cell, NPC, x, y, 0.37)
+            box(cell, LI, x - 0.085, y - 0.205, x + 0.085, y + 0.205)
+            square(cell, MCON, x, y, 0.17)
+            box(cell, M1, x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+        for x in columns:
+            for y in cuts(wf, 0.17, 0.17, 0.06):
+                square(cell, LICON, x, y, 0.17)
+            box(cell, LI, x - 0.085, li[0], x + 0.085, li[1])
+            for y in cuts(li[1] - li[0], 0.17, 0.19, 0.06):
+                square(cell, MCON, x, li[0] + y, 0.17)
+            box(cell, M1, x - 0.13, li[0], x + 0.13, li[1])
+    return _cells[name], wf, columns, pads, pad_y, li
+
+
+def stack2(kind, w, l, count):
+    """Two mirrored copies of a bare count-high stack of width w/2 each, on one diffusion.
+
+    The outer ends (columns[0] and columns[2]) are the stack's first node, the shared middle
+    (columns[1]) its last, which must be a rail: the two gates beside it share one pad above it.
+    The outer gates reach pads beyond the outer ends, the gates between have pads above them.
+    Returns (cell, finger width, columns, [(pad x, gate index)], pad centre y, column y range).
+    """
+    wf = snap(w / 2)
+    assert abs(2 * wf - w) < 1e-6 and 0.42 <= wf <= (H_N if kind == "n" else H_P) + 1e-9 and count >= 2 and l == 0.15, (kind, w, count)
+    left = PITCH
+    gates_left = [left + 0.24 + k * 0.54 for k in range(count)]
+    centre = snap(gates_left[-1] + 0.24)
+    gates_right = [centre + 0.24 + (count - 1 - k) * 0.54 for k in range(count)]
+    right = snap(gates_right[0] + 0.24)
+    columns = [left, centre, right]
+    pads = [(0.0, 0), (snap(right + PITCH), 0), (centre, count - 1)]
+    pads += [(x, k) for k in range(1, count - 1) for x in (gates_left[k], gates_right[k])]
+    pad_y = wf + 0.13 + 0.165
+    li = (cuts(wf, 0.17, 0.17, 0.06)[0] - 0.085 - 0.1, cuts(wf, 0.17, 0.17, 0.06)[-1] + 0.085 + 0.1)
+    name = f"{kind}stack{count}x2_w{w:g}".replace(".", "p")
+    if name not in _cells:
+        cell = _cells[name] = gdstk.Cell(name)
+        box(cell, DIFF, left - 0.145, 0, right + 0.145, wf)
+        for x in gates_left + gates_right:
+            box(cell, POLY, x - 0.075, -0.13, x + 0.075, pad_y + 0.165)
+        # outer gates reach their pads over the outer ends, the inner two meet over the middle
+        box(cell, POLY, -0.165, pad_y - 0.165, gates_left[0] + 0.075, pad_y + 0.165)
+        box(cell, POLY, gates_right[0] - 0.075, pad_y - 0.165, right + PITCH + 0.165, pad_y + 0.165)
+        box(cell, POLY, gates_left[-1] - 0.075, pad_y - 0.165, gates_right[-1] + 0.075, pad_y + 0.165)
+        for x, index in pads:
+            # a pad over the diffusion keeps its contact 0.235 off it (licon.9)
+            y = pad_y + (OVER if left < x < right else 0)
+            if left < x < right:
+                box(cell, POLY, x - 0.075, pad_y, x + 0.075, y + 0.165)
+            box(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+            square(cell, LICON, x, y, 0.17)
+            square(cell, NPC, x, y, 0.37)
+            box(cell, LI, x - 0.085, y - 0.205, x + 0.085, y + 0.205)
+            square(cell, MCON, x, y, 0.17)
+            box(cell, M1, x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+        for x in columns:
+            # the middle's contacts stop short of the shared pad above them (li.3, m1.2)
+            height = wf if x != centre else wf - 0.3
+            spots = cuts(height, 0.17, 0.17, 0.06)
+            low, high = spots[0] - 0.185, spots[-1] + 0.185
+            for y in spots:
+                square(cell, LICON, x, y, 0.17)
+            box(cell, LI, x - 0.085, low, x + 0.085, high)
+            for y in cuts(high - low, 0.17, 0.19, 0.06):
+                square(cell, MCON, x, low + y, 0.17)
+            box(cell, M1, x - 0.13, low, x + 0.13, high)
+    return _cells[name], wf, columns, pads, pad_y, li
 
 
 def mim(w, l):
@@ -250,12 +357,19 @@ class Block:
                 continue
             rail = "vss" if kind == "n" else "vdd"
             first, last = row[0], row[-1]   # dummies at both ends, as wide as their neighbours' fingers
+            assert first[4] not in ("stack", "stack2") and last[4] not in ("stack", "stack2"), "a stack must not end a row"
             row = ([("dummy", kind, mos(kind, *first[2:5])[1], first[3], 1, rail, rail, rail)] + row
                    + [("dummy", kind, mos(kind, *last[2:5])[1], last[3], 1, rail, rail, rail)])
             gaps = {devices[n + 1][0]: d[2] for n, d in enumerate(devices[:-1]) if d[0] == "gap" and d[1] == kind}
-            for name, _, w, l, nf, drain, gate, source, *flip in row:
+            for name, _, w, l, nf, *nets in row:
                 self.next[kind] += gaps.get(name, 0) * PITCH
-                self.device(name, kind, w, l, nf, drain, gate, source, bool(flip and flip[0]))
+                if nf == "stack":
+                    self.stack(name, kind, w, l, *nets)
+                elif nf == "stack2":
+                    self.stack2(name, kind, w, l, *nets)
+                else:
+                    drain, gate, source, *flip = nets
+                    self.device(name, kind, w, l, nf, drain, gate, source, bool(flip and flip[0]))
 
     def mim(self, x, w, l, top, bottom):
         """A MIM at x: tab and bottom via2 on its left, top plate out on met4 to a via stack on its right."""
@@ -303,6 +417,47 @@ class Block:
         for column, net in zip(columns, nets):
             self.terminal(kind, x + column, y_of((li[0] + li[1]) / 2), net)
             self.anchor.setdefault(f"{name}.{'d' if net == drain else 's'}", x + column)
+
+    def stack(self, names, kind, w, l, end, gates, other, inner=None):
+        """Devices names in series on one diffusion: end, then a gate each, then other; inner
+        names the contacted node between two devices (None leaves it bare)."""
+        cell, wf, columns, pads, pad_y, li = stack(kind, w, l, len(gates), inner is not None)
+        x = self.next[kind]
+        self.next[kind] = snap(x + pads[-1] + STACK_SPACE)
+        if kind == "n":
+            self.cell.add(gdstk.Reference(cell, (x, Y_ND)))
+            y_of = lambda y: Y_ND + y
+        else:
+            self.cell.add(gdstk.Reference(cell, (x, self.row.y_pt), x_reflection=True))
+            y_of = lambda y: self.row.y_pt - y
+        for name, gate, pad in zip(names, gates, pads):
+            self.terminal(kind, x + pad, y_of(pad_y), gate)
+            self.anchor.setdefault(f"{name}.g", x + pad)
+        ends = [(columns[0], end, names[0]), (columns[-1], other, names[-1])]
+        if inner is not None:
+            ends.append((columns[1], inner, names[0]))
+        for column, net, name in ends:
+            self.terminal(kind, x + column, y_of((li[0] + li[1]) / 2), net)
+            self.anchor.setdefault(f"{name}.e", x + column)
+
+    def stack2(self, names, kind, w, l, outer, gates, middle):
+        """Devices names in series, outer end first, drawn as two mirrored fingers about middle."""
+        assert middle == ("vss" if kind == "n" else "vdd"), "a mirrored stack shares its middle with the rail"
+        cell, wf, columns, pads, pad_y, li = stack2(kind, w, l, len(gates))
+        x = self.next[kind]
+        self.next[kind] = snap(x + pads[1][0] + STACK_SPACE)
+        if kind == "n":
+            self.cell.add(gdstk.Reference(cell, (x, Y_ND)))
+            y_of = lambda y: Y_ND + y
+        else:
+            self.cell.add(gdstk.Reference(cell, (x, self.row.y_pt), x_reflection=True))
+            y_of = lambda y: self.row.y_pt - y
+        for pad, index in pads:
+            self.terminal(kind, x + pad, y_of(pad_y), gates[index])
+            self.anchor.setdefault(f"{names[index]}.g", x + pad)
+        for column, net, name in ((columns[0], outer, names[0]), (columns[1], middle, names[-1]), (columns[2], outer, names[0])):
+            self.terminal(kind, x + column, y_of((li[0] + li[1]) / 2), net)
+            self.anchor.setdefault(f"{name}.e", x + column)
 
     def terminal(self, kind, x, y, net):
         """A met1 column from a contact to its rail, or to its net's track in this half."""
@@ -406,7 +561,7 @@ def dobet_buf(row):
         ("xc3", "mim", 8.6, 8.6, "stage2", "gp3"),
         ("xn1", "n", 6.0, 0.15, 4, "stage1", "gn", "vss"),
         ("xn2", "n", 4.0, 0.15, 2, "stage2", "stage1", "vss"),
-        ("xn3", "n", 5.0, 0.15, 4, "ck", "stage2", "vss"),
+        ("xn3", "n", 7.2, 0.15, 4, "ck", "stage2", "vss"),
         ("xpm", "p", 1.0, 0.15, 1, "pm", "pm", "vdd"),
         ("xp1", "p", 18.0, 0.15, 10, "stage1", "gp", "vdd"),
         ("xp2", "p", 12.0, 0.15, 6, "stage2", "gp2", "vdd"),
@@ -430,65 +585,96 @@ def dobet_buf(row):
     return block, block.finish()
 
 
+def netlist_sizes(block, key="w"):
+    """Width (or with key "l" length, um) of each transistor of a block, as its netlist in spice/ carries it."""
+    sizes = {}
+    path = Path(__file__).resolve().parent.parent / "spice" / f"{block}.spice"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "sky130_fd_pr__" in line and "fet_" in line:
+            sizes[words[0].lower()] = float(dict(w.split("=") for w in words if "=" in w)[key])
+    return sizes
+
+
 def dobet_div23(row):
-    """E-TSPC divide-by-2/3: two flip-flops and the modulus decode; ck feeds the middle."""
+    """E-TSPC divide-by-2/3 and its modulus retiming flip-flop, widths from the netlist.
+
+    The second flip-flop sits at the left, next to the buffer, so that q2 and the ck feed stay
+    short; the first flip-flop's output q1 runs only to its inverter, and FFm sits at the right
+    end beside the /2 stages whose outputs it decodes."""
+    size, length = netlist_sizes("dobet_div23"), netlist_sizes("dobet_div23", "l")
+
+    def dev(name, kind, fingers, drain, gate, source, flip=False):
+        # as many fingers as the row's height needs, at least those asked for
+        fingers = max(fingers, math.ceil(size[name] / (H_N if kind == "n" else H_P) - 1e-9))
+        return (name, kind, size[name], length[name], fingers, drain, gate, source, flip)
+
     devices = [
-        # name, type, w, l, fingers, drain, gate, source[, drain first]; ("gap", type, pitches) skips columns
-        # modulus decode: mode = mc.not(qa).not(qb), static, at the left end
-        ("xnm", "n", 0.42, 0.15, 1, "mcn", "mc", "vss"),
-        ("xnd1", "n", 1.0, 0.15, 1, "mode", "mcn", "vss", True),
-        ("xnd2", "n", 1.0, 0.15, 1, "mode", "qa", "vss"),
-        ("xnd3", "n", 1.0, 0.15, 1, "mode", "qb", "vss", True),
-        ("xpm", "p", 0.84, 0.15, 1, "mcn", "mc", "vdd"),
-        ("xpd1", "p", 1.68, 0.15, 1, "d1", "mcn", "vdd", True),
-        ("xpd2", "p", 1.68, 0.15, 1, "d2", "qa", "d1", True),
-        ("xpd3", "p", 1.68, 0.15, 1, "mode", "qb", "d2", True),
-        # first flip-flop; its clocked devices at its right end, next to the second's
-        ("xnmode", "n", 3.465, 0.15, 2, "a1", "mode", "m1"),
-        ("gap", "n", 1),
-        ("xnq2", "n", 1.435, 0.15, 1, "m1", "q2", "vss", True),
-        ("xnq1", "n", 1.28, 0.15, 1, "a1", "q1", "vss", True),
-        ("xnb1", "n", 1.445, 0.15, 1, "b1", "a1", "f1", True),
-        ("xnf1", "n", 3.99, 0.15, 2, "f1", "ck", "vss"),
-        ("xnc1", "n", 0.77, 0.15, 1, "q1", "ck", "vss"),
-        ("gap", "p", 10),
-        ("xpq1", "p", 6.15, 0.15, 3, "q1", "b1", "vdd"),
-        ("xpa1", "p", 1.17, 0.15, 1, "a1", "ck", "vdd"),
-        ("xpb1", "p", 2.075, 0.15, 1, "b1", "ck", "vdd"),
-        # second flip-flop, mirrored about the ck feed
-        ("xnc2", "n", 0.42, 0.15, 1, "q2", "ck", "vss", True),
-        ("xnf2", "n", 1.91, 0.15, 1, "f2", "ck", "vss", True),
-        ("xnb2", "n", 0.96, 0.15, 1, "b2", "a2", "f2", True),
-        ("xna2", "n", 0.885, 0.15, 1, "a2", "qn1", "vss", True),
-        ("xpb2", "p", 1.27, 0.15, 1, "b2", "ck", "vdd", True),
-        ("xpa2", "p", 1.265, 0.15, 1, "a2", "ck", "vdd", True),
-        ("xpq2", "p", 3.36, 0.15, 2, "q2", "b2", "vdd"),
+        # second flip-flop: input, precharged and output stages
+        dev("xna2", "n", 1, "a2", "qn1", "vss"),
+        dev("xnb2", "n", 1, "b2", "a2", "f2", True),
+        dev("xnf2", "n", 1, "f2", "ck", "vss", True),
+        dev("xnc2", "n", 1, "q2", "ck", "vss"),
+        dev("xpa2", "p", 1, "a2", "ck", "vdd", True),
+        dev("xpb2", "p", 1, "b2", "ck", "vdd"),
+        dev("xpq2", "p", 3, "q2", "b2", "vdd"),
+        # first flip-flop: the modulus stack with a1 on nmode's shared middle drain
+        (("xnq2", "xnmode"), "n", 2 * size["xnq2"], 0.15, "stack2", "a1", ["q2", "mode"], "vss"),
+        dev("xnq1", "n", 1, "a1", "q1", "vss"),
+        (("xka", "xkb"), "n", size["xka"], 0.15, "stack", "a1", ["b1", "ck"], "vss"),
+        dev("xnb1", "n", 1, "b1", "a1", "f1", True),
+        dev("xnf1", "n", 2, "f1", "ck", "vss", True),
+        dev("xnc1", "n", 1, "q1", "ck", "vss"),
+        ("gap", "p", 9),
+        dev("xpa1", "p", 1, "a1", "ck", "vdd", True),
+        dev("xpb1", "p", 1, "b1", "ck", "vdd"),
+        dev("xpq1", "p", 4, "q1", "b1", "vdd"),
         # q1 inverter, then the output inverter that isolates q23's load
-        ("xni1", "n", 0.94, 0.15, 1, "qn1", "q1", "vss"),
-        ("xno", "n", 1.455, 0.15, 1, "q23", "qn1", "vss"),
-        ("xpi1", "p", 1.885, 0.15, 1, "qn1", "q1", "vdd"),
-        ("xpo", "p", 3.87, 0.15, 2, "q23", "qn1", "vdd"),
+        dev("xni1", "n", 1, "qn1", "q1", "vss"),
+        dev("xno", "n", 1, "q23", "qn1", "vss"),
+        dev("xnk1", "n", 1, "qk1", "q1", "vss"),
+        dev("xnk", "n", 1, "qk", "qk1", "vss"),
+        ("gap", "p", 2),
+        dev("xpi1", "p", 1, "qn1", "q1", "vdd"),
+        dev("xpo", "p", 2, "q23", "qn1", "vdd"),
+        dev("xpk1", "p", 1, "qk1", "q1", "vdd"),
+        dev("xpk", "p", 1, "qk", "qk1", "vdd"),
+        # FFm: output stage next to the loop, then the precharged stage and the merged decode
+        (("xnmo1", "xnmo2"), "n", size["xnmo1"], 0.15, "stack", "mode", ["ym", "qk"], "vss"),
+        (("xny1", "xny2"), "n", size["xny1"], 0.15, "stack", "ym", ["xm", "qk"], "vss"),
+        dev("xnx2", "n", 1, "xm", "qa", "vss", True),
+        dev("xnx1", "n", 1, "xm", "e", "vss"),
+        (("xne1", "xne2"), "n", size["xne1"], 0.15, "stack", "e", ["mc", "qbn"], "vss"),
+        dev("xnqb", "n", 1, "qbn", "qb", "vss"),
+        dev("xpmo", "p", 2, "mode", "ym", "vdd"),
+        dev("xpy", "p", 1, "ym", "qk", "vdd", True),
+        (("xpx3", "xpx2", "xpx1"), "p", 2 * size["xpx1"], 0.15, "stack2", "xm", ["qk", "qa", "e"], "vdd"),
+        dev("xpe1", "p", 1, "e", "mc", "vdd", True),
+        dev("xpe2", "p", 1, "e", "qbn", "vdd"),
+        dev("xpqb", "p", 1, "qbn", "qb", "vdd"),
     ]
-    tracks = {  # net: (nfet track, pfet track, bridge); ck's bridge midway between its outer gates
-        "mc": (0, 0, "xnm.g"),
-        "mcn": (1, 1, "xnm.d"),
-        "qa": (0, 0, "xnd2.g"),
-        "qb": (1, 1, "xnd3.g"),
-        "mode": (2, 0, "xnmode.g"),
-        "d1": (None, 2, None),
-        "d2": (None, 3, None),
-        "m1": (0, None, None),
-        "q2": (1, 4, "xnc2.d"),
-        "a1": (2, 3, "xpa1.d"),
-        "q1": (3, 1, "xpi1.g"),
-        "b1": (0, 0, "xnb1.d"),
-        "f1": (4, None, None),
-        "ck": (5, 2, ("xnf1.g", "xnf2.g")),
-        "f2": (0, None, None),
-        "a2": (1, 3, "xpa2.d"),
-        "b2": (2, 0, "xnb2.d"),
-        "qn1": (4, 0, "xpo.g"),
-        "q23": (0, 1, "xpo.d"),
+    tracks = {  # net: (nfet track, pfet track, bridge)
+        "a2": (4, 3, "xpa2.d"),
+        "b2": (5, 3, "xnb2.d"),
+        "f2": (4, None, None),
+        "ck": (5, 5, "xnf2.g"),
+        "q2": (3, 2, "xpq2.d"),
+        "a1": (0, 0, "xnq2.e"),
+        "b1": (1, 0, "xka.g"),
+        "f1": (3, None, None),
+        "q1": (2, 1, "xnq1.g"),
+        "qn1": (6, 4, "xpi1.d"),
+        "mode": (4, 6, "xnmode.g"),
+        "q23": (5, 4, "xpo.d"),
+        "qk": (2, 2, "xpk.d"),
+        "qk1": (3, 3, "xpk1.d"),
+        "ym": (1, 1, "xpmo.g"),
+        "xm": (0, 0, "xny1.g"),
+        "qa": (3, 1, "xpx2.g"),
+        "e": (1, 3, "xpx1.g"),
+        "mc": (2, 0, "xpe1.g"),
+        "qbn": (0, 0, "xpe2.g"),
+        "qb": (1, 1, "xpqb.g"),
     }
     block = Block("dobet_div23", row, tracks)
     block.place(devices)
@@ -497,29 +683,28 @@ def dobet_div23(row):
 
 
 def dobet_div2(row):
-    """TSPC divide-by-2 with its two output inverters."""
+    """TSPC divide-by-2 with its output inverter, widths from the netlist."""
+    size, length = netlist_sizes("dobet_div2"), netlist_sizes("dobet_div2", "l")
+
+    def dev(name, kind, fingers, drain, gate, source, flip=False):
+        return (name, kind, size[name], length[name], fingers, drain, gate, source, flip)
+
     devices = [
-        ("xn1", "n", 0.42, 0.15, 1, "x", "qn", "vss"),
-        ("xn3", "n", 0.84, 0.15, 1, "n2", "ck", "vss", True),
-        ("xn2", "n", 0.84, 0.15, 1, "y", "x", "n2", True),
-        ("xn4", "n", 0.84, 0.15, 1, "qn", "y", "n4"),
-        ("xn5", "n", 0.84, 0.15, 1, "n4", "ck", "vss", True),
-        ("xn6", "n", 0.84, 0.15, 1, "q", "qn", "vss"),
-        ("xp1", "p", 0.84, 0.15, 1, "p1", "qn", "vdd", True),
-        ("xp2", "p", 0.84, 0.15, 1, "x", "ck", "p1"),
-        ("xp3", "p", 0.84, 0.15, 1, "y", "ck", "vdd", True),
-        ("xp4", "p", 1.26, 0.15, 1, "qn", "y", "vdd"),
-        ("xp6", "p", 1.68, 0.15, 1, "q", "qn", "vdd"),
+        dev("xn1", "n", 1, "x", "qn", "vss"),
+        (("xn3", "xn2"), "n", size["xn2"], 0.15, "stack", "vss", ["ck", "x"], "y"),
+        (("xn5", "xn4"), "n", size["xn4"], 0.15, "stack", "vss", ["ck", "y"], "qn"),
+        dev("xn6", "n", 1, "q", "qn", "vss"),
+        dev("xp3", "p", 1, "y", "ck", "vdd", True),
+        (("xp1", "xp2"), "p", size["xp1"], 0.15, "stack", "vdd", ["qn", "ck"], "x"),
+        dev("xp4", "p", 1, "qn", "y", "vdd"),
+        dev("xp6", "p", 2, "q", "qn", "vdd"),
     ]
     tracks = {  # net: (nfet track, pfet track, bridge)
-        "qn": (4, 3, "xn1.g"),
-        "x": (0, 2, "xn2.g"),
-        "p1": (None, 0, None),
-        "ck": (2, 1, "xn3.g"),
-        "n2": (1, None, None),
-        "y": (3, 0, "xn4.g"),
-        "n4": (0, None, None),
-        "q": (0, 0, "xn6.d"),
+        "qn": (0, 0, "xp4.d"),
+        "x": (3, 3, "xn1.d"),
+        "ck": (1, 2, "xp3.g"),
+        "y": (2, 1, "xn2.e"),
+        "q": (1, 0, "xp6.d"),
     }
     block = Block("dobet_div2", row, tracks)
     block.place(devices)
@@ -530,7 +715,7 @@ def dobet_div2(row):
 # ---------------------------------------------------------------- the core
 
 def dobet_core():
-    row = Row(lower=6, upper=7, feeds=5)
+    row = Row(lower=8, upper=7, feeds=5)
     top = gdstk.Cell("dobet_core")
     buf, w_buf = dobet_buf(row)
     div23, w23 = dobet_div23(row)
@@ -571,7 +756,7 @@ def dobet_core():
         if not port:
             name = net if net == "ck" else f"xpresc_{net}"
             top.add(gdstk.Label(name, (min(xs), row.feed(index)), layer=LABEL[M4][0], texttype=LABEL[M4][1]))
-    for place, prefix, nets in (("div23", "xpresc_xdiv23_", ("q1", "b1", "a1", "q2", "b2", "a2", "mode")),
+    for place, prefix, nets in (("div23", "xpresc_xdiv23_", ("q1", "b1", "a1", "q2", "b2", "a2", "mode", "xm", "ym", "qk")),
                                 ("buf", "xbuf_", ("gn",))):
         block, x0 = places[place]
         for net in nets:

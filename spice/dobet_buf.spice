@@ -46,7 +46,9 @@ Xp2 stage2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 * drives the 2/3 stage's clocked gates (about 13 um of gate, 20 fF) and the ck wire
 Xc3 stage2 gp3 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 Xrb3 gp3 pm vss sky130_fd_pr__res_high_po_0p35 l=150
-Xn3 ck stage2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* nfet 7.2 um (5 um before FFm): a shorter high phase of the clock at ss_cold gives the 2/3
+* stage's precharge (ck low) more of the period (design review B13; row clock_high_time)
+Xn3 ck stage2 vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
 Xp3 ck gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends dobet_buf
