@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dobet.measure import MeasureError, figures_from_log, read_wave, rising_edges
+from dobet.measure import MeasureError, figures_from_log, read_wave, report, rising_edges
 
 MIN_PERIODS = 8
 # crossings are armed once the clock has been a tenth of the supply below the midpoint
@@ -117,15 +117,12 @@ def main(argv=None):
     parser.add_argument("--wave", help="wrdata file: time, clock (default: $SIGNOFF_DIR/wave.dat)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+
+    def compute():
         vdd, settle = figures_from_log(folder / "run.log", ["vdd_v", "settle_s"])
-        figures = judge(args.wave or folder / "wave.dat", vdd, settle)
-    except MeasureError as error:
-        print(f"clock: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return judge(args.wave or folder / "wave.dat", vdd, settle)
+
+    return report("clock", compute)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dobet.measure import NUMBER, MeasureError, figures_from_log, read_wave
+from dobet.measure import NUMBER, MeasureError, figures_from_log, read_wave, report
 
 MIN_EDGES = 8
 # crossings are armed once the clock has been a tenth of the supply on the other side of vdd/2
@@ -173,14 +173,7 @@ def main(argv=None):
     parser.add_argument("--folder", help="the run's folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = estimate(folder)
-    except MeasureError as error:
-        print(f"jitter: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("jitter", lambda: estimate(folder))
 
 
 if __name__ == "__main__":

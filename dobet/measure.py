@@ -132,6 +132,19 @@ def judge(wave, expected, settle):
     return figures
 
 
+def report(tag, compute):
+    """Print the figures that compute() returns as 'name = value' lines, or its MeasureError under
+    tag; the exit status (0 or 1)."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{tag}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count input cycles per output period of a divider run.")
     parser.add_argument("--wave", help="wrdata file: time, input, output[, supply current] (default: $SIGNOFF_DIR/wave.dat)")
@@ -139,20 +152,18 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, help="seconds before judging starts (default: settle_s in run.log)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        if args.expect is None or args.settle is None:
-            expect, settle = figures_from_log(folder / "run.log", ["expect_cycles", "settle_s"])
-            args.expect = expect if args.expect is None else args.expect
-            args.settle = settle if args.settle is None else args.settle
-        if not math.isfinite(args.expect) or args.expect < 1 or args.expect != round(args.expect):
-            raise MeasureError(f"expected count {args.expect} is not a whole number of cycles")
-        figures = judge(args.wave or folder / "wave.dat", round(args.expect), args.settle)
-    except MeasureError as error:
-        print(f"measure: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def compute():
+        expect, settle = args.expect, args.settle
+        if expect is None or settle is None:
+            logged = figures_from_log(folder / "run.log", ["expect_cycles", "settle_s"])
+            expect = logged[0] if expect is None else expect
+            settle = logged[1] if settle is None else settle
+        if not math.isfinite(expect) or expect < 1 or expect != round(expect):
+            raise MeasureError(f"expected count {expect} is not a whole number of cycles")
+        return judge(args.wave or folder / "wave.dat", round(expect), settle)
+
+    return report("measure", compute)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from dobet.fmin import flat_probes
-from dobet.measure import MeasureError, figures_from_log, read_wave, rising_edges
+from dobet.measure import MeasureError, figures_from_log, read_wave, report, rising_edges
 
 # probed nets, in the order of the bench's wrdata, by their schematic names
 PROBES = ("v(xdut.ck)", "v(xdut.xpresc.xdiv23.qk)", "v(xdut.xpresc.xdiv23.mode)", "v(xdut.xpresc.xdiv23.xm)")
@@ -182,15 +182,12 @@ def main(argv=None):
     # signoff writes the run's cells beside its deck; a drawn cell's nets are named from it
     netlist = folder / "cells.spice"
     netlist_text = netlist.read_text(errors="replace") if netlist.is_file() else ""
-    try:
+
+    def compute():
         vdd, settle = figures_from_log(folder / "run.log", ["vdd_v", "settle_s"])
-        figures = judge(args.wave or folder / "wave.dat", vdd, settle, netlist_text)
-    except MeasureError as error:
-        print(f"modulus: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return judge(args.wave or folder / "wave.dat", vdd, settle, netlist_text)
+
+    return report("modulus", compute)
 
 
 if __name__ == "__main__":

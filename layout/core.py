@@ -75,6 +75,28 @@ def cuts(length, size, space, margin):
 _cells = {}
 
 
+def gate_pad(cell, x, y, poly=True):
+    """A gate's contact at (x, y): its poly pad (left out where a poly bar already covers it),
+    licon, npc, li, mcon and met1."""
+    if poly:
+        box(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    square(cell, LICON, x, y, 0.17)
+    square(cell, NPC, x, y, 0.37)
+    box(cell, LI, x - 0.085, y - 0.205, x + 0.085, y + 0.205)
+    square(cell, MCON, x, y, 0.17)
+    box(cell, M1, x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+
+
+def contact_column(cell, x, spots, low, high):
+    """A diffusion contact column at x: licons at spots, li and met1 from low to high, mcons between."""
+    for y in spots:
+        square(cell, LICON, x, y, 0.17)
+    box(cell, LI, x - 0.085, low, x + 0.085, high)
+    for y in cuts(high - low, 0.17, 0.19, 0.06):
+        square(cell, MCON, x, low + y, 0.17)
+    box(cell, M1, x - 0.13, low, x + 0.13, high)
+
+
 def mos(kind, w, l, nf):
     """A MOSFET of nf fingers of w/nf, drawn as an nfet with its gate contact above the diffusion.
 
@@ -96,18 +118,9 @@ def mos(kind, w, l, nf):
         for k in range(nf):
             box(cell, POLY, columns[k] + 0.165, -0.13, columns[k + 1] - 0.165, pad_y + 0.165)
         box(cell, POLY, -0.165, pad_y - 0.165, columns[-1] - 0.165, pad_y + 0.165)   # gate bar and pad
-        square(cell, LICON, 0, pad_y, 0.17)
-        square(cell, NPC, 0, pad_y, 0.37)
-        box(cell, LI, -0.085, pad_y - 0.205, 0.085, pad_y + 0.205)
-        square(cell, MCON, 0, pad_y, 0.17)
-        box(cell, M1, -0.13, pad_y - 0.165, 0.13, pad_y + 0.165)
+        gate_pad(cell, 0, pad_y, poly=False)
         for x in columns:
-            for y in cuts(wf, 0.17, 0.17, 0.06):
-                square(cell, LICON, x, y, 0.17)
-            box(cell, LI, x - 0.085, li[0], x + 0.085, li[1])
-            for y in cuts(li[1] - li[0], 0.17, 0.19, 0.06):
-                square(cell, MCON, x, li[0] + y, 0.17)
-            box(cell, M1, x - 0.13, li[0], x + 0.13, li[1])
+            contact_column(cell, x, cuts(wf, 0.17, 0.17, 0.06), li[0], li[1])
     return _cells[name], wf, columns, pad_y, li
 
 
@@ -144,19 +157,9 @@ def stack(kind, w, l, count, contacted=False):
             y = pad_y + (OVER if x in gates else 0)
             if x in gates:
                 box(cell, POLY, x - 0.075, pad_y, x + 0.075, y + 0.165)
-            box(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-            square(cell, LICON, x, y, 0.17)
-            square(cell, NPC, x, y, 0.37)
-            box(cell, LI, x - 0.085, y - 0.205, x + 0.085, y + 0.205)
-            square(cell, MCON, x, y, 0.17)
-            box(cell, M1, x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+            gate_pad(cell, x, y)
         for x in columns:
-            for y in cuts(wf, 0.17, 0.17, 0.06):
-                square(cell, LICON, x, y, 0.17)
-            box(cell, LI, x - 0.085, li[0], x + 0.085, li[1])
-            for y in cuts(li[1] - li[0], 0.17, 0.19, 0.06):
-                square(cell, MCON, x, li[0] + y, 0.17)
-            box(cell, M1, x - 0.13, li[0], x + 0.13, li[1])
+            contact_column(cell, x, cuts(wf, 0.17, 0.17, 0.06), li[0], li[1])
     return _cells[name], wf, columns, pads, pad_y, li
 
 
@@ -195,23 +198,12 @@ def stack2(kind, w, l, count):
             y = pad_y + (OVER if left < x < right else 0)
             if left < x < right:
                 box(cell, POLY, x - 0.075, pad_y, x + 0.075, y + 0.165)
-            box(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-            square(cell, LICON, x, y, 0.17)
-            square(cell, NPC, x, y, 0.37)
-            box(cell, LI, x - 0.085, y - 0.205, x + 0.085, y + 0.205)
-            square(cell, MCON, x, y, 0.17)
-            box(cell, M1, x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+            gate_pad(cell, x, y)
         for x in columns:
             # the middle's contacts stop short of the shared pad above them (li.3, m1.2)
             height = wf if x != centre else wf - 0.3
             spots = cuts(height, 0.17, 0.17, 0.06)
-            low, high = spots[0] - 0.185, spots[-1] + 0.185
-            for y in spots:
-                square(cell, LICON, x, y, 0.17)
-            box(cell, LI, x - 0.085, low, x + 0.085, high)
-            for y in cuts(high - low, 0.17, 0.19, 0.06):
-                square(cell, MCON, x, low + y, 0.17)
-            box(cell, M1, x - 0.13, low, x + 0.13, high)
+            contact_column(cell, x, spots, spots[0] - 0.185, spots[-1] + 0.185)
     return _cells[name], wf, columns, pads, pad_y, li
 
 
