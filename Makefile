@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# one ngspice run a core
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup rtl layout picture test unit signoff mc-window crossings sweep all-n datasheet-runs plots clean
 
@@ -21,7 +23,7 @@ build/rtl/dobet_counters_cosim.vvp: rtl/dobet_counters.sv rtl/dobet_counters_cos
 # the drawn core (gdstk), and its picture for the documentation
 layout: build/layout/dobet_core.gds
 
-build/layout/dobet_core.gds: layout/core.py
+build/layout/dobet_core.gds: layout/core.py spice/dobet_buf.spice spice/dobet_div23.spice spice/dobet_div2.spice
 	$(PYTHON) layout/core.py $@
 
 picture: doc/layout.png
@@ -36,7 +38,7 @@ unit: rtl
 
 # the whole sign-off, on every configuration
 signoff: rtl layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # recorded sweeps, outside CI: results in doc/mc_window.md and doc/crossings.md
 mc-window crossings: rtl layout

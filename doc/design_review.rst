@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before design work, by reviewers who saw only the requirements and the
 plan, and a second time by reading the plan against the specification (R and S rows). The first
 landing was then reviewed from runs of its benches at the other corners and from a rebuild of a
-proposed buffer (B rows). Each finding below was shown with a failing case. The last column names the test or run that covers it, or the stage of the
+proposed buffer (B1 to B8), then from runs of the drawn core off the rows' grid (B9 to B13) and
+from a reading of the retimed modulus plan (M rows). Each finding below was shown with a failing case. The last column names the test or run that covers it, or the stage of the
 work that will bring it while it is still pending (see ``signoff/pending``).
 
 .. list-table::
@@ -30,9 +31,8 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        fp-to-mc delay from 0.1 to 4 ns at 2.7 GHz, N = 71. At ss_cold division held from 0.1 to
        1.45 ns, broke from 1.6 to 2.2 ns (70 or 73 cycles) and held again from 2.35 ns, so the
        bench's 1.03 ns lies 0.42 ns below the late edge; no early edge was found. At ff_cold
-       (bench 0.32 ns) it held over the whole sweep. The 2/3 stage's own mode window fails at ss
-       near 2.2 to 2.7 GHz (``doc/failures.md``, "The modulus window on the drawn core"); that is
-       inside the prescaler, not the counters' delay, and stands in ``signoff/pending``.
+       (bench 0.32 ns) it held over the whole sweep. That sweep ran before the retiming
+       flip-flop FFm (B9); its rerun with FFm comes with the recorded scans (``signoff/pending``).
    * - R2
      - Kit cells at ss and 1.60 V are 1.5 to 2 times slower than at tt. A 2/3 stage sized for
        4.5 GHz at tt reaches only 2.2 to 2.9 GHz at ss.
@@ -73,8 +73,8 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - loop bench (rf_kohm, inv1_gain, input_pole_mhz beside pm_deg, at every corner). Run:
        with Rf taken from a DC current (B7) the loop bench prints 129 to 173 kOhm and an input
        pole of 3.4 to 13.6 MHz at the nfet gate and 2.0 to 2.5 MHz at the pfet gate over the five
-       corners (schematic buffer); the fmin row reads 226.6 MHz at ff_hot on the extracted core,
-       limited by the prescaler's hold race at slow clock edges, not by the pole.
+       corners (schematic buffer); the fmin search on the extracted core finds no failure down
+       to its 50 MHz floor at ff_hot (its earlier 226.6 MHz was the transient's step, B11).
    * - R6
      - With Rf open the bias sits still and settle_mv reads 0; with the input running an
        instantaneous reading is off by up to 180 mV.
@@ -106,13 +106,14 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        transistor search drives dobet_core from the 50 ohm, 400 mVpp sine with mc = 0 and 1.
      - row model_fmax, bench ``model`` (``model/bench.py``): the model's fmax is the lowest of
        the buffer's limit (from its small-signal gain at the clock), the 2/3 loop's (each
-       E-TSPC node settled inside its clock phase) and the modulus path's; the search drives the
-       extracted dobet_core from the 50 ohm, 400 mVpp sine with mc = 0 and 1. At every corner
-       the 2/3 loop binds, the buffer next (tt 4.25 against 5.08 GHz, ss_cold 2.68 against
-       3.07 GHz). Model against transistors, ``signoff sim signoff/dobet.toml model --corner
-       C --samples 0``: tt 4.252 / 4.146 GHz (2.6 %), ss_hot 2.808 / 2.968 (5.4 %), ss_cold
-       2.677 / 2.715 (1.4 %), ff_hot 4.830 / 5.102 (5.3 %), ff_cold 5.212 / 5.537 (5.9 %); the
-       limit of 10 % is met at every corner, the design target of 5 % at tt and ss_cold only.
+       E-TSPC node settled inside its clock phase) and the modulus path's; the transistors' fmax
+       is stepped up from 2.7 GHz on the extracted dobet_core from the 50 ohm, 400 mVpp sine
+       with mc = 0 and 1 (B10). At every corner the 2/3 loop binds (tt 4.08 GHz against the
+       buffer's 5.56, ss_cold 2.98 against the modulus path's 3.22). Model against transistors
+       in ``make signoff`` (2026-12-25): tt 4.079 / 4.032 GHz (1.2 %), ss_hot 3.088 / 2.865
+       (7.8 %), ss_cold 2.978 / 2.865 (4.0 %), ff_hot 4.669 / 4.524 (3.2 %), ff_cold 4.806 /
+       5.262 (8.7 %); the limit of 10 % is met at every corner, the design target of 5 % at tt,
+       ss_cold and ff_hot.
        The kit-inverter prescaler (``signoff sim signoff/dobet.toml core --corner tt --at
        fin=5e9,6e9,7e9,8e9``, schematic, run before the core was drawn) divides at 6 GHz with
        mc = 0: a search on it would have read about 1.5 times the extracted core's figure.
@@ -150,10 +151,14 @@ work that will bring it while it is still pending (see ``signoff/pending``).
    * - B5
      - A dynamic node loses its state at 105 C: 7 cycles where 9 are due at 300 MHz at ff_hot.
      - serious
-     - traced to charge sharing from the modulus stack's middle node into a1 at ff, 105 C; nmode
-       now sits on a1 with nq2 under it, so a1 and that node stay apart in every /2 cycle.
-     - project row core_low_frequency (core alone at 100 and 300 MHz, every corner, and the
-       planted fault weak_pq1 aimed at it); the fmin row at ff_hot (226.6 MHz against 300).
+     - traced to charge sharing from the modulus stack's middle node into a1 at ff, 105 C. With
+       FFm the stack is drawn as one bare diffusion (nq2 on a1, no contact on m1), and a keeper
+       (gates b1 and ck) holds a1 low while b1 stays high in the evaluation, where q2's rise
+       couples into a1 through nq2 (``doc/failures.md``).
+     - project rows core_low_frequency and core_300mhz (core alone at 100 and 300 MHz, every
+       corner; the planted fault weak_pq1 miscounts at ss_cold with mc = 1 at both and is aimed
+       at the shorter 300 MHz row); the fmin row at ff_hot (50 MHz, the search's floor,
+       with the 20 ps step of B12).
    * - B6
      - The geometric program's delay model reads 2.5 times too fast (9.35 GHz predicted).
      - minor
@@ -162,7 +167,8 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        measures at ss_hot and ss_cold (``python3 -m gp.stage_fit``); predicted transitions
        within 10.5 %, the program's fmax at the drawn widths 2.884 GHz at ss_hot (transistors
        2.968) and 2.720 GHz at ss_cold (2.715). The refit's own sizes were drawn and lost
-       2.7 GHz at ss_cold; the drawn sizes stand (``doc/failures.md``).
+       2.7 GHz at ss_cold. Since FFm the program sizes the whole stage with the drawn wiring from
+       the extraction (``python3 -m gp.wires``), and the netlist carries its widths (B13).
      - ``python3 -m gp.compare`` (program against the model bench's figures);
        ``tests/test_stage_fit.py``.
    * - B7
@@ -175,6 +181,93 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        behind q23 at ss, fall on the q2 pulses where the 2/3 stage decides the /3 near 2.2 to
        2.7 GHz: by 8 or by 10 where 9 is due, depending on the decode's sizes.
      - serious
-     - open after three attempts (``doc/failures.md``): sample mode in a latch inside the 2/3
-       stage.
-     - rows prescaler, sensitivity_300mv and function at the slow corners (``signoff/pending``).
+     - closed by the retiming flip-flop FFm (B9) after three decode sizings had moved the band.
+     - rows prescaler, prescaler_between, sensitivity_300mv, function and function_2g7 at every
+       corner, and divides_drawn, on the extracted core.
+   * - B9
+     - The modulus control has failing bands between the rows' frequencies: by 8 at ss_hot 2.50
+       and 2.55 GHz, by 10 and by 8 at tt 3.4 and 3.6 GHz. A combinational mode comes a fixed
+       time after the period's ck edge and crosses the 2 T decision at some frequency.
+     - serious
+     - The retiming flip-flop FFm inside dobet_div23: a TSPC flip-flop clocked by qk, its own
+       copy of q23 taken from q1, samples mc . not(qa) . not(qb) (e = mcn + qb made statically,
+       qa in FFm's input stack). Both edges of mode come at most 490 ps after the period's ck
+       edge at ss_cold, 2.7 GHz.
+     - project rows mode_margin (the least time from an edge of mode to the ck edge that ends its
+       decision, at least 100 ps; 252 ps at ss_cold) and ffm_setup (xm settled at least 10 % of T
+       before FFm's clock; 16.7 % at ss_cold), bench ``modulus`` (``dobet/modulus.py`` with its
+       tests), 2.7 GHz, mc = 1, every corner; project row prescaler_between (0.75, 1.3, 1.9, 2.35,
+       2.45 and 2.6 GHz, mc = 1, every corner), extracted core. The recorded 3 % scan from
+       0.15 GHz comes with the recorded runs (``signoff/pending``).
+   * - B10
+     - The transistor fmax bisected between the model's own figure less and plus 10 %: 4.146 GHz
+       at tt, above a failing band at 3.4 to 3.6 GHz.
+     - serious
+     - ``model/bench.py`` steps up from 2.7 GHz by 10 %, then by 2 % inside the last passing
+       step, mc = 0 and 1, and steps down by 2 % where 2.7 GHz fails; the model's modulus limit
+       is written from FFm's timing conditions (``model/dobet.py``), and its loop limit takes a
+       node as settled within 30 % of the supply.
+     - row model_fmax on the stepped figure; ``tests/test_model.py`` (a failing band below the
+       top returns its lower edge, a failure at 2.7 GHz the step-down figure, a scan that never
+       fails or never passes fails at its ends).
+   * - B11
+     - fmin at ff_hot (226.6 MHz) was read as FF2's hold race at a 190 ps clock edge.
+     - serious
+     - the race was the transient's step (267 ps at 150 MHz), not the circuit: with the step
+       capped at 20 ps the fmin search finds no failure down to its 50 MHz floor. The clock
+       bench prints the clock's 20-80 % edges at 100 and 300 MHz.
+     - row fmin (50 MHz at ff_hot, the search's floor); stretch rows clock_rise_time and
+       clock_fall_time (at most 92.6 ps at ff_hot, 100 MHz, extracted core).
+   * - B12
+     - The presc bench's step of 0.04 / fin (267 ps at 150 MHz) was longer than the clock's edge.
+     - minor
+     - every transient bench caps its step at 20 ps (the modulus bench at 5 ps).
+     - the presc, core, top, fmin and model benches; the fmin row, core_low_frequency and core_300mhz.
+   * - B13
+     - The slow-cold corner had no speed margin under mismatch: 5 of 20 samples stopped at
+       ss_cold, 2.7 GHz, 400 mVpp, with the extracted core's fmax at 2.715 GHz.
+     - serious
+     - the 2/3 stage resized by the geometric program at the slow corners with the drawn wiring
+       and FFm (floors and ceilings from simulation where its delays are blind), the layout
+       compacted (bare stacks, the second flip-flop beside the buffer), INV3's nfet from 5 to
+       7.2 um so that the clock's high share at ss_cold falls from 54 to 51 %; nc2, pq2, pb2 and
+       nf1 set after the program for q2's fall (``doc/failures.md``). The 2.97 GHz target is not
+       reached: the first precharge of a1 after a mode period binds with mc = 1, and one sample in
+       20 at ss_cold still divides wrongly.
+     - project row prescaler_2g7_mismatch (20 samples at ss_hot and ss_cold, 2.7 GHz, mc = 0 and
+       1: 79 of 80 runs divide, listed in ``signoff/pending``); stretch row fmax_transistors; the
+       2.97 GHz target stands in ``signoff/pending``.
+   * - M1
+     - FFm's clock-to-output of 150 ps was assumed; a TSPC stage like DIV2a takes 351 ps into its
+       load, which puts mode near 610 ps at 2.7 GHz.
+     - serious
+     - FFm sized by the program with the stage; its clock qk taken from q1 by its own inverters,
+       so DIV2a's load stays off it; mode's later edge comes 490 ps after the period's ck edge at
+       ss_cold and 476 ps at ss_hot, 2.7 GHz, against the plan's 585 ps (modulus bench,
+       mode_delay_ps).
+     - row mode_margin at every corner (bench ``modulus``, extracted core).
+   * - M2
+     - An upward 2 % scan in CI would take 201 runs.
+     - serious
+     - 10 % steps, then 2 % inside the last passing one (4 to 12 runs a corner); the full 2 %
+       scan is a recorded run.
+     - bench ``model`` (``fmax_steps`` printed); the recorded scan comes with the recorded runs
+       (``signoff/pending``).
+   * - M3
+     - The mc timing budget left out the interface buf_2, the decode and FFm's setup.
+     - minor
+     - the whole path to FFm's input, from the mc-window sweep rerun with FFm.
+     - comes with the recorded runs (``make mc-window``, ``signoff/pending``); rows function and
+       function_2g7 at every corner meanwhile.
+   * - M4
+     - A band scan from 0.1 GHz would fail on FF2's race, not on the modulus.
+     - minor
+     - the scan starts at 0.15 GHz (and the race was the step, B11).
+     - the recorded scan (``signoff/pending``).
+   * - M5
+     - The current target was already spent before FFm (1.47 mA against 1.45).
+     - minor
+     - FFm's current budgeted in the program (0.9 mA for the stage); the stretch row gates nothing.
+     - row supply_current (1.684 mA at tt, limit 3 mA); stretch row supply_current_stretch
+       (missed, ``signoff/pending``).
+

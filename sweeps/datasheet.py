@@ -4,11 +4,12 @@
     python3 -m sweeps.datasheet plots   (make plots)           doc/sensitivity.png, doc/current.png,
                                                                doc/limits.png
 
-runs: the presc bench on the extracted core over input frequency and amplitude, mc = 0 and 1, at
-tt and ss_hot (the corner where the sensitivity row is missed), and the top bench at N = 100 over
-input frequency at tt and ff_cold (the corner that draws the most current). plots: the least
-amplitude that divides by 8 and 9 against frequency (the sensitivity curve), the analog current
-against frequency, and fmax and fmin by corner from the whole sign-off run's spec/values.csv.
+runs: the presc bench on the extracted core over input frequency and amplitude, mc = 0 and 1, at tt
+and ss_hot (where the small-signal gain from the input to the clock at 2.7 GHz is lowest: the
+jitter bench's gain_fin), and the top bench at N = 100 over input frequency at tt and ff_cold (the
+corner that draws the most current). plots: the least amplitude that divides by 8 and 9 against
+frequency (the sensitivity curve), the analog current against frequency, and fmax and fmin by
+corner from the whole sign-off run's spec/values.csv.
 signoff's values.csv holds only the points of rows, so the curves are read from the figures that
 `signoff sim` printed for each point (build/datasheet/NAME.log): a point whose run gave no figure
 (no division, or a source too small for the edge counter to judge: 100 mVpp) counts as failing.

@@ -7,10 +7,13 @@ stage and two TSPC /2 stages (the prescaler), and swallows S of the prescaler's 
 pulse-swallow counters written in SystemVerilog for the sky130_fd_sc_hd cells. The retimed output
 pulse drives the phase detector.
 
-Status: the divider meets every row of the specification at typical and divides N = 64 to
-511 at every corner except where the 2/3 stage's modulus window falls at the slow corners (ss_cold
-2.2 GHz and ss_hot 2.5 GHz with the prescaler at /9; see "Not met"). The model agrees with the
-transistors within the specification's 10 % at every corner; the counters close at 350 MHz.
+Status: every binding row of the specification is met at every corner on the extracted core: the
+divider divides at the rows' points (N = 64 and 71 at 2.5 GHz, N = 71 at 2.7 GHz, the prescaler
+from 0.5 to 2.7 GHz by 8 and 9 and between those points by 9); the 2/3 stage's modulus control is
+retimed by a flip-flop (FFm) inside it. Not met: one of 20 mismatch samples at ss_cold, 2.7 GHz,
+/9 (a project row), the 2.97 GHz speed target at ss_cold (2.865 GHz reached) and the 1.5 mA
+stretch current (1.684 mA); see "Not met". The model agrees with the transistors' stepped fmax
+within the specification's 10 % at every corner; the counters close at 350 MHz.
 
 Every figure below names the command that made it and whether it comes from the **model**
 (`model/dobet.py`), the **schematic** (a block's SPICE netlist with junction areas and estimated
@@ -26,13 +29,17 @@ are the specification's (`signoff/dobet.limits.toml`); rows marked "project" are
  in -----+               INV1 --stage1-- INV2 --stage2-- INV3 -- ck --> DIV23 --q23--> DIV2a --qa--> DIV2b --qb = fp
  (50 ohm)+--[Ccp]-- gp --+  ^ pfet gates of INV1..3 from the mirror pm     E-TSPC     TSPC          TSPC      |
                             |  (diode pfet + Rref), each via its own       dobet_div23  dobet_div2 (twice)    |
-                            |  res_high_po; INV2/3 pfets also via a MIM    mode = mc . not(qa) . not(qb)     |
-                 dobet_buf -+                                                ^                                +--> clkbuf_4 (kit) --> counters.clk
-                                                                             +-- mc <-- buf_2 (kit) <--------|----- counters.mc (a flop)
-                                   dobet_retime (static FF, clk = fp) <-- buf_2 (kit) <---------------------|----- counters.tc (a flop)
-                                            |                                                       P = n[8:3], S = n[2:0]
+                            |  res_high_po; INV2/3 pfets also via a MIM    FFm inside DIV23 (TSPC, clock qk   |
+                 dobet_buf -+                                              from q1) samples mc.!qa.!qb into   |
+                                                                           mode, the 2/3 stage's /3 gate      +--> clkbuf_4 (kit) --> counters.clk
+                                                                             ^                                |
+                                                                             +-- mc <-- buf_2 (kit) <---------|----- counters.mc (a flop)
+                                   dobet_retime (static FF, clk = fp) <-- buf_2 (kit) <-----------------------|----- counters.tc (a flop)
+                                            |                                                         P = n[8:3], S = n[2:0]
                                        dobet_obuf --> out (50 fF)
 ```
+!x is not(x). With mc = 1, mode is high for one q23 period of each prescaler cycle and the 2/3
+stage divides by 3 once in it: 8 + mc input cycles a prescaler cycle.
 
 ## Pins
 
@@ -66,7 +73,7 @@ vddd, the counters' supply, is not part of the analog current budget.
 | vdda, vddd | 1.62 V | 1.80 V | 1.98 V |
 | temperature | -40 C | 27 C | 105 C |
 | input frequency | 0.5 GHz | 2.4 GHz | 2.7 GHz |
-| input amplitude, 50 ohm source | 300 mVpp | 400 mVpp | 1 Vpp (recorded in `doc/crossings.md`) |
+| input amplitude, 50 ohm source | 300 mVpp | 400 mVpp | 1 Vpp (recorded in `doc/crossings.md`, before FFm) |
 | N | 64 | | 511 |
 
 Corners of the sign-off: tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), ff_hot
@@ -75,42 +82,50 @@ capacitance.
 
 ## Electrical characteristics
 
-Main run: `signoff run signoff/dobet.toml -j 6` on 2026-12-25 (the job that `make test` runs),
-figures from its `build/signoff/dobet/spec/values.csv`; `signoff run signoff/dobet_core.toml` for
-the drawn core. Worst value over each row's points at each corner; err = the largest difference
-between the input cycles of an output period and the due modulus (0: every period exact).
+Main run: `make signoff` on 2026-12-25 (`signoff run` on signoff/dobet.toml and
+signoff/dobet_core.toml, the job that `make test` runs), figures from its
+`build/signoff/dobet/spec/values.csv`. Worst value over each row's points at each corner; err =
+the largest difference between the input cycles of an output period and the due modulus (0: every
+period exact).
 
 | parameter | conditions | netlist | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| division, N = 64 and 71 (err cycles) | 2.5 GHz, 400 mVpp, counters in the loop | extracted | 0 | 0 | 7 (N = 71) | 0 | 0 | 0 |
+| division, N = 64 and 71 (err cycles) | 2.5 GHz, 400 mVpp, counters in the loop | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | division, N = 71 at 2.7 GHz (project) | 400 mVpp | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| prescaler /8 and /9 (err cycles) | 0.5, 1.0, 1.6, 2.2, 2.7 GHz, 400 mVpp | extracted | 0 | 0 | 0 | 1 (2.2 GHz, /9) | 0 | 0 |
-| sensitivity (err cycles) | 2.5 GHz, 300 mVpp, /8 and /9 | extracted | 0 | 0 | 1 (/9) | 0 | 0 | 0 |
+| prescaler /8 and /9 (err cycles) | 0.5, 1.0, 1.6, 2.2, 2.7 GHz, 400 mVpp | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| prescaler /9 between those (project; err cycles) | 0.75, 1.3, 1.9, 2.35, 2.45, 2.6 GHz | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| prescaler, 20 mismatch samples (project; err cycles) | 2.7 GHz, 400 mVpp, /8 and /9 | extracted | 0 | | 0 | 2 (sample 1, /9) | | |
+| sensitivity (err cycles) | 2.5 GHz, 300 mVpp, /8 and /9 | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | sensitivity, 20 mismatch samples (err cycles) | as above, tt | extracted | 0 | 0 | | | | |
-| lowest input frequency (MHz) | 400 mVpp, /8 and /9, search | extracted | <= 300 | | | | 226.6 | |
+| mode's margin to the /3 decision (project; ps) | 2.7 GHz, 400 mVpp, /9 | extracted | >= 100 (target 155) | 392.5 | 265.2 | 251.8 | 461.4 | 478.5 |
+| FFm's setup slack (project; % of the input period) | as above | extracted | >= 10 | 57.0 | 22.4 | 16.7 | 66.5 | 68.6 |
+| lowest input frequency (MHz) | 400 mVpp, /8 and /9, search down to 50 MHz | extracted | <= 300 (target 150) | | | | 50 (floor) | |
 | prescaler at 4 GHz (stretch; err cycles) | clocked from kit inverters | schematic | 0 | 0 | | | | |
 | prescaler at 100 and 300 MHz (project; err cycles) | clocked from kit inverters | schematic | 0 | 0 | 0 | 0 | 0 | 0 |
-| analog supply current (mA) | 2.5 GHz, N = 100 | extracted | <= 3 (stretch 1.5) | 1.478 | | | | 1.836 (printed) |
-| bias start-up (mV off final) | 100 ns after a 10 us ramp, every bias node | schematic | <= 100 | 4.25 | 5.46 | 4.91 | 3.19 | 2.72 |
-| bias loop phase margin (deg) | INV1's self-bias loop | schematic | >= 60 | 95.6 | 89.0 | 87.7 | 104.8 | 103.1 |
-| clock low level (project; V) | 2/3 stage input, 300 mVpp, 2.7 GHz and 300 MHz | extracted | -0.3 to 0.1 | -0.003 | 0.013 | -0.005 | 0.006 | -0.008 |
-| clock high level (project; vdd less lowest peak, V) | as above | extracted | -0.3 to 0.1 | -0.014 | -0.019 | -0.027 | -0.013 | -0.010 |
-| clock high time (project; %) | as above | extracted | 40 to 60 | 51.2 to 51.7 | 53.6 to 55.7 | 53.1 to 56.8 | 49.3 to 50.5 | 49.3 to 49.7 |
-| clock rows, 20 mismatch samples (project) | as above, tt | extracted | as above | low -0.013 to -0.001 V, high -0.034 to -0.013 V, high time 50.7 to 52.2 % | | | | |
-| fmax, model (GHz; stretch row) | 400 mVpp, /8 and /9 | model | >= 2.7 | 4.252 | 2.808 | 2.677 | 4.830 | 5.212 |
-| fmax, transistors (GHz; stretch row) | 50 ohm 400 mVpp sine, /8 and /9, search to 1 % | extracted | >= 2.7 | 4.146 | 2.968 | 2.715 | 5.102 | 5.537 |
-| model against transistors, fmax (%) | abs(model - tran) / tran | model, extracted | <= 10 (target 5) | 2.56 | 5.37 | 1.40 | 5.33 | 5.88 |
-| fmin, model (MHz; stretch row) | hold time and input high-pass | model | <= 300 | 58.7 | 60.4 | 69.4 | 60.6 | 41.1 |
-| clock jitter (fs rms; estimate, stretch row) | 2.7 GHz, 400 mVpp | schematic buffer | printed | 192 | 334 | 417 | 129 | 73 |
-| core area (um2) | dobet_core bounding box, 186.7 x 14.6 um | drawn | reported | 2718 | | | | |
+| analog supply current (mA) | 2.5 GHz, N = 100 | extracted | <= 3 (stretch 1.5) | 1.684 | | | | 2.086 (printed) |
+| bias start-up (mV off final) | 100 ns after a 10 us ramp, every bias node | schematic | <= 100 | 4.21 | 5.44 | 4.96 | 3.12 | 2.75 |
+| bias loop phase margin (deg) | INV1's self-bias loop | schematic | >= 60 | 95.6 | 89.0 | 87.6 | 104.8 | 103.1 |
+| clock low level (project; V) | 2/3 stage input, 300 mVpp, 2.7 GHz and 300 MHz | extracted | -0.3 to 0.1 | -0.007 to -0.005 | -0.008 to 0.008 | -0.012 to -0.007 | 0.000 to 0.001 | -0.010 to -0.002 |
+| clock high level (project; vdd less lowest peak, V) | as above | extracted | -0.3 to 0.1 | -0.030 to -0.026 | -0.032 to -0.021 | -0.046 to -0.039 | -0.015 to -0.011 | -0.027 to -0.019 |
+| clock high time (project; %) | as above | extracted | 40 to 60 | 48.0 to 50.9 | 50.2 to 53.2 | 52.8 to 53.7 | 46.2 to 49.9 | 46.8 to 49.1 |
+| clock rows, 20 mismatch samples (project) | as above, tt | extracted | as above | low -0.008 to -0.005 V, high -0.037 to -0.025 V, high time 47.5 to 51.3 % | | | | |
+| clock 20-80 % rise, fall (stretch; ps) | 300 mVpp, 300 and 100 MHz, the slower | extracted | <= 100 | 83.5, 62.0 | 90.9, 66.1 | 78.6, 53.9 | 92.6, 80.6 | 81.3, 68.3 |
+| fmax, model (GHz; stretch row) | 400 mVpp, /8 and /9 | model | >= 2.7 | 4.079 | 3.088 | 2.978 | 4.669 | 4.806 |
+| fmax, transistors (GHz; stretch row) | 50 ohm 400 mVpp sine, /8 and /9, steps of 10 % then 2 % from 2.7 GHz | extracted | >= 2.7 (target 2.97) | 4.032 | 2.865 | 2.865 | 4.524 | 5.262 |
+| model against transistors, fmax (%) | abs(model - tran) / tran | model, extracted | <= 10 (target 5) | 1.16 | 7.76 | 3.95 | 3.21 | 8.66 |
+| fmin, model (MHz; stretch row) | hold time and input high-pass | model | <= 300 | 46.5 | 65.6 | 11.0 | 77.9 | 32.0 |
+| clock jitter (fs rms; estimate, stretch row) | 2.7 GHz, 400 mVpp | schematic buffer | printed | 154 | 322 | 303 | 130 | 75 |
+| core area (um2) | dobet_core bounding box, 198.0 x 14.6 um | drawn | reported | 2883 | | | | |
 | core DRC, LVS | `signoff run signoff/dobet_core.toml` | drawn | 0 errors, match | pass | | | | |
+| core divides as drawn (project; err cycles) | 2.5 GHz, 400 mVpp, /8 and /9 | extracted | 0 | 0 | 0 | | | 0 |
 
 Commands, one row at one corner: `signoff sim signoff/dobet.toml BENCH --corner C` with BENCH top
-(division, current), presc (prescaler, sensitivity), fmin, core, bias, loop, clock, model (fmax,
-fmin of the model) and jitter. The presc, top, clock, fmin and model benches drive the extracted
-dobet_core; bias, loop and jitter drive the buffer's schematic, core the prescaler's schematic
-(signoff's own note on every row says "on the schematic" wherever a cell at the interface,
-dobet_retime, dobet_obuf or a kit buffer, has no layout).
+(division, current), presc (prescaler, sensitivity, mismatch), modulus (mode's margin, FFm's
+setup), fmin, core, bias, loop, clock, model (fmax, fmin of the model) and jitter. The presc, top,
+modulus, clock, fmin and model benches drive the extracted dobet_core; bias, loop and jitter
+drive the buffer's schematic, core the prescaler's schematic (signoff's own note on every row
+says "on the schematic" wherever a cell at the interface, dobet_retime, dobet_obuf or a kit
+buffer, has no layout). Every transient bench caps its step at 20 ps (the modulus bench at 5 ps).
 
 ### Counters (logic, no corners)
 
@@ -123,14 +138,14 @@ dobet_retime, dobet_obuf or a kit buffer, has no layout).
 | hold slack (ns) | as above | >= 0 | 0.122 | as above |
 | derate (%) | measured from the arrivals with and without it | >= 5 | 5 | as above |
 | route violations | detailed router's final count | 0 | 0 | as above |
-| clock to mc (ns) | routed, no derate, ss_n40C_1v60 / ff_n40C_1v95 | window 0.1 to 1.45 at ss_cold | 1.00 to 1.12 / 0.32 to 0.35 | `python3 flow/run.py` |
+| clock to mc (ns) | routed, no derate, ss_n40C_1v60 / ff_n40C_1v95 | window 0.1 to 1.45 at ss_cold (before FFm) | 1.00 to 1.12 / 0.32 to 0.35 | `python3 flow/run.py` |
 
 The flow (`flow/run.py`) is OpenROAD-flow-scripts' sky130hd flow with CORNERS = slow fast; its
 own clock tree is taken out after CTS (`flow/post_cts.tcl`), because the counters' clock root is
 the kit clkbuf_4 inside dobet, which the transistor benches simulate. The output delays on mc and
-tc come from the modulus-control window measured on the extracted core (`make mc-window`,
-`doc/mc_window.md`: at ss_cold, 2.7 GHz, N = 71 division holds with the fp-to-mc delay from 0.1 to
-1.45 ns and breaks at 1.6 ns). The top bench delays mc and tc by the kit Liberty sums (1.030,
+tc come from the modulus-control window measured on the extracted core before FFm (`make
+mc-window`, `doc/mc_window.md`: at ss_cold, 2.7 GHz, N = 71 division held with the fp-to-mc delay
+from 0.1 to 1.45 ns and broke at 1.6 ns); its rerun with FFm stands in `signoff/pending`. The top bench delays mc and tc by the kit Liberty sums (1.030,
 0.523, 0.320 ns at 1.62, 1.80, 1.98 V); the routed flow gives 1.06 ns (mean of edges) at 1.60 V
 and 0.34 ns at 1.95 V against the Liberty sums' 1.106 and 0.333 ns there, within 0.05 ns, so the
 bench keeps the Liberty fit.
@@ -140,27 +155,29 @@ n must be stable around the reload edge.
 
 ## Curves
 
-Current against input frequency, N = 100, 400 mVpp (`make datasheet-runs`: `signoff sim
-signoff/dobet.toml top --corner C --at n=100 --at fin=... --at vin_pp=0.4`, extracted core; `make
-plots`):
+Current against input frequency, N = 100, 400 mVpp (`make datasheet-runs` on 2026-12-25: `signoff
+sim signoff/dobet.toml top --corner C --at n=100 --at fin=... --at vin_pp=0.4`, extracted core;
+`make plots`):
 
 ![analog current against input frequency](current.png)
 
 | fin (GHz) | 0.5 | 1.0 | 1.6 | 2.2 | 2.7 |
 |---|---|---|---|---|---|
-| tt (mA) | 0.743 | 0.935 | 1.167 | 1.382 | 1.537 |
-| ff_cold (mA) | 1.067 | 1.258 | 1.495 | 1.725 | 1.908 |
+| tt (mA) | 0.853 | 1.071 | 1.333 | 1.574 | 1.752 |
+| ff_cold (mA) | 1.207 | 1.426 | 1.697 | 1.961 | 2.168 |
 
 Least input amplitude that divides by 8 and by 9 at every amplitude above it, against input
-frequency, at tt and at ss_hot (the corner where the sensitivity row is missed), on a grid of 100,
-150, 200, 250, 300 and 400 mVpp (`make datasheet-runs`: the presc bench; extracted core). 150 mVpp
-is the grid's lowest judged point: at 100 mVpp the edge counter does not judge the source. At ss_hot
-2.5 GHz, 300 mVpp (the row's own point, off this grid) the /9 misses by one cycle: the modulus
-window is narrow in frequency and this grid steps over it.
+frequency, at tt and at ss_hot (where the small-signal gain from the input to the clock at
+2.7 GHz is lowest), on a grid of 100, 150, 200, 250, 300 and 400 mVpp (`make datasheet-runs`: the
+presc bench; extracted core). 150 mVpp is the grid's lowest judged point: at 100 mVpp the edge
+counter does not judge the source. At tt every frequency from 0.5 to 3 GHz divides from 150 mVpp
+up; at ss_hot 150 mVpp suffices to 2.2 GHz and 250 mVpp at 2.7 GHz (150 and 200 mVpp give no
+division there), and 3 GHz, above the corner's 2.865 GHz fmax, divides at no amplitude.
 
 ![least input amplitude against frequency](sensitivity.png)
 
-fmax and fmin by corner, model against the extracted transistors (the main run's values.csv):
+fmax and fmin by corner, model against the extracted transistors (the main run's values.csv; the
+transistors' fmin is the search's 50 MHz floor at ff_hot):
 
 ![fmax and fmin by corner](limits.png)
 
@@ -171,25 +188,39 @@ supply (between the corner's supply and 1.80 V, or 1.62 V at typical), and the l
 
     fmax = min(f_buffer, f_loop, f_modulus),   fmin = max(f_highpass, f_hold)
 
-with f_buffer where the buffer's small-signal gain no longer lifts the input to a clock that
-reaches both rails within 0.1 V, f_loop where an E-TSPC node no longer comes within a quarter
-supply of its rail inside its clock phase, f_modulus where the /2 stages or the mode decode no
-longer keep up, f_hold from the fastest drift of a held node, and f_highpass from the gain's low
-side. Its parameters come from the model bench's block benches on the extracted core at the same
-corner (`model/characterise.py`). The 2/3 loop binds at every corner. At 2.7 GHz and tt the model
-gives the delays buffer 169 ps, 2/3 stage 196 ps (/2) and 205 ps (/3), first /2 stage 221 ps,
-second 247 ps (`signoff sim signoff/dobet.toml model --corner tt --at search=0`). It rejects an N
-outside 64 to 511, a supply outside its two characterised supplies and a delay frequency outside
-1.0 to 2.7 GHz.
+- f_buffer, f_highpass: the buffer's small-signal gain lifts the input to a clock that reaches
+  both rails within 0.1 V, on the high and the low side of the gain's peak.
+- f_loop = min(share / t) over the 2/3 stage's E-TSPC transitions, t the median time from the
+  clock edge to within 30 % of the supply from the rail (LOOP_SETTLE), share the clock phase that
+  the transition has (high, low or the whole period).
+- f_modulus = min(2 / t_div2a, 4 / t_div2b, f_mode, f_setup, f_open), with FFm's conditions on
+  the measured delays (T the input period):
+  mode before the decision, d = t_ck_qk + max(t_qk_mode_rise, t_qk_mode_fall),
+  d + t_a <= 2 T, so f_mode = 2 / (d + t_a);
+  FFm's input settled before its clock, t_ck_q23 + t_q23_qa + t_xm <= 2 T + t_ck_qk, so
+  f_setup = 2 / (t_ck_q23 - t_ck_qk + t_q23_qa + t_xm);
+  xm's pull-up opens once qk is low, f_open = 1 / (t_ck_qk_fall - t_ck_qk + t_xm).
+- f_hold = 0.5 / t_hold, from the fastest drift of a held node.
+
+Its parameters come from the model bench's block benches on the extracted core at the same
+corner (`model/characterise.py`). The loop limit binds at every corner; the modulus limit is
+3.2 GHz at ss_cold (f_setup) and 3.8 GHz at ss_hot. At 2.7 GHz and tt the model gives the delays
+buffer 174 ps, 2/3 stage 236 ps (/2) and 231 ps (/3), first /2 stage 173 ps, second 180 ps
+(`signoff sim signoff/dobet.toml model --corner tt --at search=0`). It rejects an N outside 64
+to 511, a supply outside its two characterised supplies and a delay frequency outside 1.0 to
+2.7 GHz.
+
+The transistors' fmax beside it comes from the same bench: from 2.7 GHz up in steps of 10 %, then
+of 2 % inside the last passing step, mc = 0 and 1 at each (the first failure ends a step); where
+2.7 GHz fails it steps down by 2 % to the first frequency that divides. The model reads 1.2 to
+8.7 % off that figure (row model_fmax).
 
 `make sweep` writes division against input frequency (0.1 to 7.5 GHz) and supply at every corner
 to `doc/model_sweep.csv`, and `make all-n` every N from 64 to 511 at 2.4 and 2.7 GHz to
-`doc/model_all_n.csv`, failures included: at ss_cold the model's 2.677 GHz fmax fails every N at
-2.7 GHz, while the transistors divide there (row division at 2.7 GHz, 0 at ss_cold).
-
-The model leaves out the modulus window (where mode's edges fall against the 2/3 stage's decision;
-`doc/failures.md`), which sets the transistors' misses at ss_cold 2.2 GHz, ss_hot 2.5 GHz and the
-transistors' lower limit at ff_hot: the model's fmin (41 to 69 MHz) is no bound on it.
+`doc/model_all_n.csv`, failures included (both model figures, parameters from fresh block-bench
+runs on the extracted core, 2026-12-25). Every point from 0.5 to 2.7 GHz divides at every corner
+and sweep supply; the model's fmax runs from 2.98 GHz (ss_cold, 1.62 V) to 4.81 GHz (ff_cold,
+1.98 V), and every N divides at 2.4 and 2.7 GHz at each corner's own supply.
 
 ## Jitter (an estimate)
 
@@ -197,27 +228,38 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 jitter is an estimate: the buffer's noise from .noise at its self-biased operating point
 (1 kHz to 20 GHz, including every res_high_po resistor's thermal noise, which
 `tests/test_res_noise.py` checks against 4kTR), referred to the input through the gain at 2.7 GHz,
-over the 400 mVpp sine's slope at its zero crossing: 192 fs rms at tt, 73 to 417 fs over the corners
+over the 400 mVpp sine's slope at its zero crossing: 154 fs rms at tt, 75 to 322 fs over the corners
 (`signoff sim signoff/dobet.toml jitter --corner C`, schematic buffer). The same noise at the clock
-over the clock's own slowest edge gives a pessimistic 0.38 to 1.9 ps (printed as
+over the clock's own slowest edge gives a pessimistic 0.22 to 0.61 ps (printed as
 jitter_ck_fs_est). The 2/3 stage's own noise is not included.
 
 ## Geometric program against simulation
 
-The 2/3 stage's widths come from a geometric program (`python3 -m gp.size_div23`). Its first delay
-model, from device tables alone, predicted 9.35 GHz at its sizing corners (ss_hot and ss_cold,
-1.62 V); the transistors stop at 2.968 and 2.715 GHz there. Refitted to the stage's own
-simulated transitions (`python3 -m gp.stage_fit`, one factor for each of seven branch kinds and a
-36 ps clock term), it predicts the twelve transitions within 10.5 % and the drawn widths' limit at
-2.884 GHz (ss_hot, -2.8 %) and 2.720 GHz (ss_cold, +0.2 %) (`python3 -m gp.compare`). The refit's
-own sizes, drawn and simulated, lost 2.7 GHz at ss_cold, so the drawn sizes stand
-(`doc/failures.md`).
+The 2/3 stage's widths, FFm's included, come from a geometric program (`python3 -m
+gp.size_div23`): it minimises the clock period at its sizing corners (ss_hot and ss_cold,
+1.62 V) under the refitted delays, the dominance ratios of the ratioed nodes at the skewed
+corners, FFm's two timing conditions at 2.7 GHz, budgets of current (0.9 mA for the stage at
+2.5 GHz), total width and clock load, and the drawn wiring of each net from the core's extraction
+(`python3 -m gp.wires`); a second solve trims the widths that no constraint holds. Its first delay model, from device tables alone, predicted
+9.35 GHz; refitted to the stage's own simulated transitions (`python3 -m gp.stage_fit`, one factor
+for each of seven branch kinds and a 36 ps clock term, fitted on the core before FFm), its delays
+read the present core's twelve loop transitions at ss_hot and ss_cold within -9.6 to +14.9 % and
+its fmax at the netlist's widths 2.762 GHz at ss_hot (-3.6 %) and 2.808 GHz at ss_cold (-2.0 %)
+against the transistors' stepped 2.865 GHz at both (`python3 -m gp.compare` on the main run's
+model_params.json of both corners, `--netlist spice/dobet_div23.spice`).
+
+Where its delays are blind (races between branches, mismatch, q2's coupling into a1) the program
+takes floors and ceilings from simulations of the drawn core, and four widths are set after it
+(nf1, pb2, pq2, nc2: `gp/size_div23.py` AFTER_PROGRAM, `doc/failures.md`). The netlist carries the
+widths of the program solved with the wiring of the extraction before it; the next solution moves
+pa2 and na2 by one 5 nm grid step and back, so the sizes and the wiring stand as a fixed point to
+that step.
 
 ## Layout
 
-dobet_core (buffer and prescaler), drawn by `layout/core.py` (gdstk), 186.7 x 14.6 um = 2718 um2,
-DRC clean (KLayout and Magic), LVS match (Magic and Netgen), C extraction
-(`signoff run signoff/dobet_core.toml`); picture by `make picture`:
+dobet_core (buffer and prescaler, FFm inside the 2/3 stage), drawn by `layout/core.py` (gdstk),
+198.0 x 14.6 um = 2883 um2, DRC clean (KLayout and Magic), LVS match (Magic and Netgen), C
+extraction (`signoff run signoff/dobet_core.toml`); picture by `make picture`:
 
 ![dobet_core layout](layout.png)
 
@@ -225,17 +267,17 @@ dobet_retime, dobet_obuf and the kit cells at the interface are not drawn.
 
 ## Not met
 
-- Division with the prescaler at /9 misses by one cycle at ss_cold 2.2 GHz and at ss_hot 2.5 GHz
-  (300 mVpp), and by 7 over a period of N = 71 at ss_hot 2.5 GHz: the modulus window. mode =
-  mc . not(qa) . not(qb) is combinational and its edges fall on the q2 pulses where the 2/3 stage
-  decides the /3 (`doc/failures.md`, three attempts recorded). The next design step is a latch
-  that samples mode inside the 2/3 stage. Rows prescaler, sensitivity_300mv and function, and
-  dobet_core's divides_drawn, stand in `signoff/pending`.
-- The model's error is above its 5 % design target at ss_hot, ff_hot and ff_cold (within the
-  10 % limit), its fmax at ss_cold (2.677 GHz) is under the 2.7 GHz top where the transistors reach
-  2.715 GHz, and its fmin is not the transistors'.
+- Row prescaler_2g7_mismatch (project): at ss_cold, 2.7 GHz, /9, mismatch sample 1 of 20 gives
+  err_cycles 2; 79 of the row's 80 runs divide. Three attempts on q2's fall and b1's evaluation
+  are recorded (`doc/attempts/`, `doc/failures.md`); the row stands in `signoff/pending`.
+- The speed target of 2.97 GHz at ss_cold (10 % over the top frequency): 2.865 GHz, mc = 1
+  binding (row fmax_transistors).
+- The 1.5 mA stretch current: 1.684 mA at tt (FFm, its clock and the larger 2/3 stage and INV3);
+  the 3 mA row is met.
+- The model's error is above its 5 % design target at ss_hot (7.8 %) and ff_cold (8.7 %), within
+  the 10 % limit; its fmin (11 to 78 MHz) is not compared with the transistors', whose search
+  finds no failure down to its 50 MHz floor at ff_hot.
 - The counters' setup slack is 9.6 % of the period against a 10 % design target.
-- The fmin design target of 150 MHz at ff_hot (226.6 MHz measured; limit 300 MHz).
+- The planted fault small_input_mim is no longer caught by its row (`signoff/pending`).
 - dobet_retime and dobet_obuf are not drawn; the loop, bias, jitter and core benches run on
   schematic blocks.
-

@@ -54,7 +54,7 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
 - Fix: nmode sits on a1 and nq2 under it (widths unchanged), drawn with a1 on the shared middle
   drain of nmode's two fingers. With mode low, nmode keeps a1 apart from m1 in every /2 cycle.
   `signoff sim signoff/dobet.toml core --at fin=1e8,3e8 --at mc=0,1` divides at every corner
-  (schematic; project row core_low_frequency).
+  (schematic; project rows core_low_frequency and core_300mhz).
 
 ## ss_cold: the prescaler stops above 1.6 GHz
 
@@ -105,23 +105,22 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   to 57 % of the period at 2.7 GHz. Cost: the analog current at tt rose from 0.75 to 1.47 mA
   (`signoff sim signoff/dobet.toml top --corner tt --at n=100`).
 
-## The modulus window on the drawn core (open)
+## The modulus window on the drawn core
 
-- Symptom: on the extraction the presc bench with mc = 1 divides by 8 or 10 in places at the
-  slow corners, not monotonic in frequency: with the decode's nfets at 0.42 um, by 10 at ss_cold
-  2.5 and 2.7 GHz and ss_hot 2.2 and 2.7 GHz; at 1 um, by 8 at ss_cold 2.2 GHz and ss_hot 2.5 GHz;
-  with the decode's pfets at 4.2 um as well, by 10 at ss_cold 2.2 to 2.7 GHz and ss_hot 2.7 GHz.
-- Cause: mode = mc . not(qa) . not(qb) is combinational and feeds the dynamic input stage of
-  the first flip-flop directly. Its edges follow q23 through DIV2a and the decode by about one
-  input cycle at ss (about 400 ps), so near 2.2 to 2.7 GHz each edge of mode falls on a q2 pulse,
-  where the stage decides the /3: mode rises too late for one pulse and falls too early for the
-  next, or stays up for both (hand reruns of the presc bench's run.sp with mode, q2, qa and a1
-  saved, ss_hot 2.5 GHz). On the schematic, with 0.5 fF wire estimates, the decode was faster
-  and the window fell clear of the pulses.
-- Three attempts recorded above: decode nfets 0.42 to 1 um; the nmode/nq2 stack swapped; the
-  decode pfets 1.68 to 4.2 um with qa next to mode. Each moves the failing band, none clears it.
-- Fix: open. Sampling mode in a latch clocked inside the 2/3 stage, so that it is stable across
-  both candidate q2 pulses, is the next design step.
+- Symptom: on the extraction the presc bench with mc = 1 divided by 8 or 10 in places at the
+  slow corners, not monotonic in frequency: by 8 at ss_hot 2.50 and 2.55 GHz, by 10 at tt 3.4 GHz
+  and by 8 at 3.6 GHz, while the frequencies between divided.
+- Cause: mode = mc . not(qa) . not(qb) was combinational and fed the first flip-flop's input
+  stage directly. Its edges came a fixed time after the ck edge that started their q23 period
+  (866 ps rising, 708 ps falling at ss_hot), while the /3 is decided in the ck-low phase that
+  ends 2 T after that edge: a fixed delay crosses 2 T at some frequency of the range.
+- Three decode sizings moved the failing band without clearing it (decode nfets 0.42 to 1 um,
+  the nmode/nq2 stack swapped, decode pfets 4.2 um).
+- Fix: a retiming flip-flop FFm inside dobet_div23 samples the decode on the rising edge of qk,
+  a copy of q23 taken from q1, so both edges of mode come one flip-flop delay after the period's
+  start (about 500 ps at ss_cold, 2.7 GHz, against 741 ps to the decision's end). The rows
+  prescaler, prescaler_between (0.75 to 2.6 GHz), sensitivity_300mv, function and divides_drawn
+  divide at every corner (`signoff sim signoff/dobet.toml presc top --corner C`, extracted core).
 
 ## Layout script: DRC and LVS findings while drawing the core
 
@@ -152,17 +151,18 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   2 / t_mode), 7.2 GHz at tt; the window stays outside the model and is said so in
   `model/dobet.py`. The fmax rows then read 1.4 to 5.9 % from the transistors.
 
-## The model's lower limit is not the transistors'
+## The model's lower limit is not the transistors' (a step artifact)
 
-- Symptom: the model gives fmin 41 to 69 MHz over the corners, set by the hold time of the 2/3
-  stage's dynamic nodes (the input high-pass side lies near 0.3 MHz); the fmin search on the
-  extracted core gives 226.6 MHz at ff_hot.
-- Cause: not the hold time. At ff_hot, 150 and 200 MHz, mc = 1 (a probe run of the presc deck
-  with q2, a1, mode and q1 saved), some /9 periods come out as /8 while q2 stays at 1.6 to 2.1 V
-  and a1 is held at 0.2 to 0.35 V through the ck-low phases where mode is high; the miss lies in
-  when mode's edges fall, the modulus window again, which the model leaves out.
-- Fix: open, with the modulus window. The datasheet gives the model's fmin as the hold and
-  high-pass limits only, beside the transistor figure.
+- Symptom: the model gave fmin 41 to 69 MHz, the fmin search on the extracted core 226.6 MHz at
+  ff_hot; probe runs at 150 MHz showed q1 and a2 falling before b2 evaluated (FF2's hold race,
+  design review B11).
+- Cause: neither the modulus window nor a hold race in the circuit. The presc deck's step limit
+  was 0.04 / fin, 267 ps at 150 MHz, longer than the clock's 20-80 % edge (83 ps at ff_hot,
+  100 MHz): the race was decided by the integrator's truncation control. With the step capped
+  at 20 ps the same search on the same core found no failure down to its 50 MHz floor.
+- Fix: every transient bench caps its step at 20 ps (the modulus bench at 5 ps); the clock bench
+  prints the clock's 20-80 % edges at 100 and 300 MHz (rows clock_rise_time and clock_fall_time,
+  printed). The fmin row reads the search's floor, 50 MHz, at ff_hot.
 
 ## The geometric program's delays three times short
 
@@ -223,3 +223,130 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   of the corrected a1 load to both cores left b2's precharge 11.1 % off, outside the fit's 11 %.
 - Fix: none kept; the drawn sizes stand. The program needs a form that fits both cores within its
   tolerance (nmode's drain on a1, separate precharge factors for b1 and b2) before another resize.
+
+## FFm: a four-high decode stack left xm short of its rail
+
+- Symptom: with the decode merged into FFm's input stage as four pfets in series (q23, mcn, qb,
+  qa), xm rose 1.05 V in 400 ps at ss_cold on the extraction and the flip-flop never sampled a
+  one: the prescaler divided by 8 with mc = 1.
+- Fix: e = mcn + qb is made statically beforehand (a NAND of mc and not(qb)), which leaves three
+  pfets in series; the stack is drawn as two mirrored halves of 2 um (probe runs of the presc
+  deck with xm, ym, mode and qk saved, `build/` scratch configuration including
+  signoff/dobet.toml).
+
+## FFm: the stack's inner nodes lifted xm at ff, 105 C
+
+- Symptom: at ff_hot, 300 and 500 MHz, mc = 1, mode went high one q23 period early and stayed
+  high for two: periods of 10 where 9 are due.
+- Cause: the clocked pfet sat at the vdd end of xm's stack. When qa fell while qk was still high,
+  the charged inner nodes shared into the floating xm (0.65 V), and at ff, 105 C xny1 then
+  leaked the precharged ym away over the long high phase, so mode rose without a clock edge.
+- Fix: the clocked pfet sits next to xm (vdd - e - qa - qk - xm), so while qk is high xm sees
+  none of the inner nodes. The presc bench divides at ff_hot from 150 MHz up.
+
+## m1 precharged to vdd lifted a1 at ff_hot
+
+- Symptom: two small pfets in series (gates q2 and mode) that charged the modulus stack's middle
+  node m1 while both were low made the prescaler divide by 6 or 7 at ff_hot, 150 to 500 MHz.
+- Cause: in every /2 cycle q2 rose with a1 held low in the ck-high phase; m1, now at vdd and
+  routed to the pfets (3 fF), gave its charge to a1 (from 0.2 to 1.0 V), nb1 turned on and b1
+  partly discharged.
+- Fix: removed; m1 is a bare diffusion between nq2 and nmode with no contact.
+
+## The modulus stack's order: a penalty either way
+
+- Symptom: with nmode on a1 and a bare m1, the presc bench divided by 10 at ss_cold, 2.7 GHz,
+  mc = 1: after the /3 decision a1's precharge also charged nmode's channel (mode still high)
+  and the emptied m1, and q1 rose a cycle late. With nq2 on a1 the same happened one period
+  later (the first q2 pulse after a mode period, m1 empty, nq2's channel on), and at ff, 100 and
+  300 MHz (core bench, schematic) q2's rise coupled through nq2 into a held-low a1 (0.2 to
+  0.6 V), which discharged b1 halfway and left q1 at half supply.
+- Fix: nq2 on a1, with a keeper on a1 (xka, xkb: gates b1 and ck, minimum width) that holds a1
+  low while ck is high and b1 stayed high. The ck inverter of the buffer (INV3) was given a
+  stronger nfet (5 to 7.2 um), which moves the clock's high share at ss_cold from 54 to 51 %
+  and gives a1's precharge the time: the 20 mismatch samples at ss_cold, 2.7 GHz, mc = 1 went
+  from 8 failing to none (`signoff sim signoff/dobet.toml presc --corner ss_hot,ss_cold --at
+  fin=2.7e9 --samples 20`, extracted core).
+- Open: the first precharge after a mode period still sets the extracted core's fmax with
+  mc = 1 at ss_cold, under the 2.97 GHz design target (`signoff/pending`).
+
+## Mode's edge twice the schematic's on the drawn core
+
+- Symptom: mode rose 255 ps after the period's ck edge on the schematic and 550 ps on the first
+  drawing of FFm (ss_cold, 2.7 GHz).
+- Cause: wiring: q23 (15 fF) clocked both DIV2a and FFm, mode ran 13 um to nmode, and q1 fell
+  slowly through its ratioed pull-down, so q23, taken from q1 through two inverters, was high for
+  two thirds of its period.
+- Fix: FFm's clock qk is its own copy of q23 from q1 (first inverter switching high, so qk falls
+  early in q1's fall), FFm's stage-2 stack widened and DIV2a's output inverter doubled; nc1 went
+  from 0.77 to 1 um after 3 of 20 mismatch samples at ss_hot left q1 at 0.45 V. Both modulus
+  timing rows are met at every corner (`signoff sim signoff/dobet.toml modulus`).
+
+## The geometric program's sizes failed where its delays are blind
+
+- Symptom: drawn at the program's widths, FFm never sampled a one at ss_cold (xm reached 0.85 V:
+  the program gave xm 120 ps to spare), the core bench miscounted at ff, 100 MHz (b1 stopped at
+  0.65 V with nb1 at 0.97 um), and q23's high share left xm too short a window.
+- Cause: FFm's branches take factors fitted on the flip-flops' own transitions, and races
+  (b1 against q1's rise through nq1 into a1) are not among the program's constraints.
+- Fix: floors and ceilings from those simulations in `gp/size_div23.py` (FLOORS, CEILINGS: nc1,
+  pk1, nk1, px1, nb1, the keeper), each with the run that set it, and the program solved again;
+  the netlist carries its widths (`python3 -m gp.size_div23 --netlist`).
+
+## The model read up to 13 % under the stepped transistor fmax
+
+- Symptom: with the transistor fmax taken from the stepped scan (it had bisected inside the
+  model's own bracket before, design review B10), the model's loop limit read 5.9 % under at tt,
+  11.6 % at ff_cold (`signoff sim signoff/dobet.toml model --corner C --samples 0`, extracted
+  core). Taking the slowest of each transition at 2.7 GHz besides the median made it 12.9 %.
+- Cause: each E-TSPC transition had to come within a quarter supply of its rail inside its clock
+  phase; q1's rise binds at every corner, and q1 goes on rising into the next phase while b1
+  precharges, so the quarter asks too much.
+- Fix: the loop limit takes a node as settled within 30 % of the supply (model.dobet.LOOP_SETTLE),
+  a constant of the model chosen from this comparison at tt, ss_cold, ff_hot and ff_cold (all
+  within 6.1 % at 30 %, 0.25 and 0.35 gave up to 11.6 and 10 %); the block benches still measure
+  the quarter-supply transitions for the geometric program's refit.
+
+
+## q2's fall: too slow at ss_hot, too early for b1 at ss_cold (mismatch)
+
+- Symptom: at the program's widths (fixed point with the drawn wiring), 5 of 20 mismatch samples
+  at ss_hot, 2.7 GHz, mc = 1 divided by 10 to 12 (row prescaler_2g7_mismatch; `signoff sim
+  signoff/dobet.toml presc --corner ss_hot,ss_cold`, extracted core). The same widths one
+  iteration earlier had passed all 80 runs.
+- Cause: q2 fell through the 0.5 um nc2 only to 0.9 V in one ck-high phase, so the modulus stack
+  held a1 low one cycle too long. A faster q2 fall couples into a1 through nq2's gate while b1
+  evaluates: with nc2 at 0.7 um a1 sagged to 1.0 V at ss_cold, b1 stopped half way and q1 gave a
+  runt of 1.3 V (4 of 20 samples; 2 of 20 at 0.6 um). As a floor in the program, nc2 moved every
+  other width (nf1 3.81 um, na2 0.475 um) and q1 then stayed at 0.5 V in 2 of 20 samples at
+  ss_hot. The program's delays see neither the mismatch nor the coupling.
+- Fix: four widths set after the program (`gp/size_div23.py` AFTER_PROGRAM): nc2 0.6 um, pq2
+  4.83 um (the program's dominance ratio), pb2 1.3 um, nf1 3.2 um so that b1 evaluates before the
+  kick. At those widths all 80 runs divided; at the fixed point with the drawn wiring (nb2, nf2,
+  ny, nmo moved by up to 20 nm) 79 of 80 do, sample 1 at ss_cold with mc = 1 giving /11 in half of
+  its periods. Not closed: the stage has no margin at ss_cold under mismatch (design review B13,
+  `signoff/pending`).
+
+## The input MIM fault went uncaught
+
+- Symptom: in `make signoff` the planted fault small_input_mim (xccn drawn a tenth of its size)
+  no longer failed row clock_high_time_max: the clock was high for at most 57.4 % of the period
+  at ss_cold, 2.7 GHz, 300 mVpp (limit 60 %), where the same fault gave 60.4 to 61.2 % before.
+- Cause: INV3's nfet went from 5 to 7.2 um for the clock's high share at ss_cold (design review
+  B13); the buffer now keeps its duty with a tenth of the input MIM on the nfet side, and the
+  clock's levels stayed within 0.02 V of the rails at every corner in the fault's clock runs
+  (other rows were not run with it).
+- Fix: the fault stays in, listed as a miss in `signoff/pending`; a second circuit fault that
+  moves the model's figures, small_c2_mim (the MIM into INV2's pfet gate a tenth of its size),
+  fails clock_high_time_max at ss_hot and ss_cold (60.1 and 67.1 %).
+
+## CI ran 35 minutes
+
+- Symptom: `make signoff` took 2099 s for signoff/dobet.toml alone (spec 1359 s, faults 739 s),
+  and stopped there, so signoff/dobet_core.toml did not run after a failure.
+- Cause: the 20 ps step cap (design review B12) made every low-frequency run four to twelve
+  times longer: the fault weak_pq1 reran the 20 core runs at 100 and 300 MHz on one core
+  (736 s), and the clock bench's 5 ps cap cost 2031 s of CPU. The new rows added 110 presc runs.
+- Fix: the clock bench caps its step at 20 ps like the others (edges read up to 4.4 ps long, in
+  its deck); core_low_frequency split by frequency so that weak_pq1 reruns the 300 MHz row;
+  `make signoff` runs every configuration whatever the first gives, on all cores.
