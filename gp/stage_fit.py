@@ -378,8 +378,7 @@ def worst(table):
 def core_entry(name, widths, wires_path, runs, netlist, form, simulated_by=SIMULATED_BY):
     """A core as stored: what was simulated, its form and widths and its own wire table's figures."""
     wires_path = Path(wires_path)
-    nets = wire_table.load(wires_path)
-    document = json.loads(wires_path.read_text())
+    document, nets = wire_table.read(wires_path)
     return {"name": name, "netlist": netlist, "simulated_by": simulated_by, "form": form.entry(),
             "widths_um": dict(widths),
             "wires": {"table": str(wires_path), "source": document.get("source"), "nets_f": nets},

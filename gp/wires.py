@@ -138,8 +138,8 @@ def check(document):
     return {net: float(value) for net, value in nets.items()}
 
 
-def load(path=TABLE):
-    """{net: farads} of a committed wire table."""
+def read(path=TABLE):
+    """(the document, {net: farads}) of a committed wire table."""
     path = Path(path)
     try:
         document = json.loads(path.read_text())
@@ -148,9 +148,14 @@ def load(path=TABLE):
     except ValueError as error:
         raise WireError(f"{path}: not JSON ({error})") from error
     try:
-        return check(document)
+        return document, check(document)
     except WireError as error:
         raise WireError(f"{path}: {error}") from error
+
+
+def load(path=TABLE):
+    """{net: farads} of a committed wire table."""
+    return read(path)[1]
 
 
 def main(argv=None):

@@ -216,29 +216,37 @@ def crossings(time, signal, level, direction, hysteresis=0.05):
     return np.array(measure.rising_edges(time, -signal, -level, hysteresis))
 
 
+def latest(edges, events):
+    """(events, the latest edge at or before each) for the events that have one."""
+    edges, events = np.sort(edges), np.asarray(events)
+    index = np.searchsorted(edges, events, side="right") - 1
+    keep = index >= 0
+    return events[keep], edges[index[keep]]
+
+
 def lags(events, starts):
     """For each event, the time since the latest start at or before it."""
-    starts = np.sort(starts)
-    out = []
-    for event in events:
-        index = np.searchsorted(starts, event, side="right") - 1
-        if index >= 0:
-            out.append(event - starts[index])
-    return np.array(out)
+    events, starts = latest(starts, events)
+    return events - starts
+
+
+def enough(values, what):
+    """values, where there are three or more to measure."""
+    if len(values) < 3:
+        raise CharacteriseError(f"{what}: fewer than three events to measure")
+    return values
+
+
+def median_of(values, what):
+    return float(np.median(enough(values, what)))
 
 
 def median_lag(events, starts, what):
-    values = lags(events, starts)
-    if len(values) < 3:
-        raise CharacteriseError(f"{what}: fewer than three events to measure")
-    return float(np.median(values))
+    return median_of(lags(events, starts), what)
 
 
 def slowest_lag(events, starts, what):
-    values = lags(events, starts)
-    if len(values) < 3:
-        raise CharacteriseError(f"{what}: fewer than three events to measure")
-    return float(np.max(values))
+    return float(np.max(enough(lags(events, starts), what)))
 
 
 def read_tran(path, settle, vdd):
@@ -329,20 +337,6 @@ def check_division(time, waves, vdd, fin):
     if wrong:
         raise CharacteriseError(f"with mc = 1 the prescaler gives fp periods of {', '.join(f'{c:.2f}' for c in wrong)} "
                                 f"input periods, not {DUE_CYCLES}, at {fin / 1e9:g} GHz, {vdd:.2f} V")
-
-
-def latest(edges, events):
-    """(events, the latest edge at or before each) for the events that have one."""
-    edges, events = np.sort(edges), np.asarray(events)
-    index = np.searchsorted(edges, events, side="right") - 1
-    keep = index >= 0
-    return events[keep], edges[index[keep]]
-
-
-def median_of(values, what):
-    if len(values) < 3:
-        raise CharacteriseError(f"{what}: fewer than three events to measure")
-    return float(np.median(values))
 
 
 def modulus_delays(time, waves, vdd, fin):
