@@ -43,17 +43,16 @@ def crossings(time, signal, level, rising):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def edge_times(time, clock, vdd, rises, falls):
+def edge_times(time, clock, vdd, rises, falls, all_rises, all_falls):
     """20-80 % times (s) of the rising edges through rises and the falling edges through falls.
 
-    rises and falls are the edges' crossings of vdd/2. Each edge's 20 % and 80 % crossings are the
-    nearest ones on either side of its midpoint crossing, and must lie between the midpoint
-    crossings of the opposite edges around it; an edge that does not span both levels there fails.
+    rises and falls are the edges' crossings of vdd/2, all_rises and all_falls every such crossing
+    in the record. Each edge's 20 % and 80 % crossings are the nearest ones on either side of its
+    midpoint crossing, and must lie between the midpoint crossings of the opposite edges around it
+    (the judged ones' neighbours too); an edge that does not span both levels there fails.
     """
     low, high = EDGE_LOW * vdd, EDGE_HIGH * vdd
-    # every opposite edge in the record bounds an edge, the judged ones' neighbours too
-    bounds = {True: rising_edges(time, -clock, -vdd / 2, HYSTERESIS * vdd),
-              False: rising_edges(time, clock, vdd / 2, HYSTERESIS * vdd)}
+    bounds = {True: all_falls, False: all_rises}
     times = []
     for edges, rising in ((rises, True), (falls, False)):
         # the edge starts at its first level and ends at its second
@@ -89,8 +88,8 @@ def judge(wave, vdd, settle):
     if not vdd > 0:
         raise MeasureError(f"supply {vdd} V is not positive")
     level = vdd / 2
-    edges = rising_edges(time, clock, level, HYSTERESIS * vdd)
-    edges = edges[edges >= settle]
+    all_rises = rising_edges(time, clock, level, HYSTERESIS * vdd)
+    edges = all_rises[all_rises >= settle]
     if len(edges) < MIN_PERIODS + 1:
         raise MeasureError(f"{max(len(edges) - 1, 0)} whole clock periods after {settle:g} s; at least {MIN_PERIODS} are needed")
     lows, highs, shares, falls = [], [], [], []
@@ -105,7 +104,7 @@ def judge(wave, vdd, settle):
         if len(fall) != 1:
             raise MeasureError(f"{len(fall)} falling edges in the clock period from {start:.6g} s; one is due")
         falls.append(fall[0])
-    rise_times, fall_times = edge_times(time, clock, vdd, edges[:-1], np.array(falls))
+    rise_times, fall_times = edge_times(time, clock, vdd, edges[:-1], np.array(falls), all_rises, all_falls)
     return {"ck_low_v": max(lows), "ck_high_drop_v": vdd - min(highs),
             "ck_high_min_pct": min(shares), "ck_high_max_pct": max(shares),
             "ck_rise_ps": 1e12 * float(np.max(rise_times)), "ck_fall_ps": 1e12 * float(np.max(fall_times)),
