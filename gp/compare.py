@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from gp import size_div23, stage_fit
+from gp import size_div23, stage_fit, stage_model
 from gp import wires as wire_table
 
 ROOT = stage_fit.ROOT
@@ -41,7 +41,7 @@ def corner_report(corner, figures, models, wires, widths, tables, refit, transis
     old = stage_fit.branch_values(models, wires, widths, tables.factors)
     new = stage_fit.branch_values(models, wires, widths, refit.factors)
     for name in old:
-        lines.append(f"  {name:14s} {ps(old[name])} {ps(new[name])}   {size_div23.BRANCH_KINDS[name]}")
+        lines.append(f"  {name:14s} {ps(old[name])} {ps(new[name])}   {stage_model.BRANCH_KINDS[name]}")
     lines.append(f"  clock term     {ps(tables.clock)} {ps(refit.clock)}")
 
     lines.append(f"compare: {corner}: transitions, clock edge to a quarter supply from the rail (ps)")
@@ -90,7 +90,7 @@ def simulated_core(args, document):
     netlist and wire table given."""
     if args.netlist:
         widths = stage_fit.netlist_widths(args.netlist)
-        nets = wire_table.load(args.wires)
+        nets = stage_model.load_wire_table(args.wires)
         form = stage_fit.netlist_form(args.netlist)
         entry = {"name": "given", "form": form.entry(), "widths_um": widths, "wires": {"nets_f": nets}}
         return entry, f"{args.netlist} and {args.wires}"
@@ -112,7 +112,7 @@ def main(argv=None):
     parser.add_argument("--stage-fit", default=str(stage_fit.STAGE_FIT), help="refit from gp.stage_fit")
     parser.add_argument("--core", help="stored core the figures were simulated on (default: the newest)")
     parser.add_argument("--netlist", help="netlist the figures were simulated on, in place of a stored core")
-    parser.add_argument("--wires", default=str(size_div23.WIRES), help="with --netlist: its wire table")
+    parser.add_argument("--wires", default=str(stage_model.WIRES), help="with --netlist: its wire table")
     args = parser.parse_args(argv)
     try:
         if args.run:
@@ -129,8 +129,8 @@ def main(argv=None):
         wires = stage_fit.core_wires({**entry, "name": entry["name"]})
         fits = stage_fit.corner_fits()
         form = stage_fit.core_form(entry)
-        models = {corner: size_div23.Models(fit, widths, form) for corner, fit in fits.items()}
-    except (stage_fit.StageFitError, size_div23.FitError, wire_table.WireError) as error:
+        models = {corner: stage_model.Models(fit, widths, form) for corner, fit in fits.items()}
+    except (stage_fit.StageFitError, stage_model.FitError, wire_table.WireError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1
 
@@ -139,7 +139,7 @@ def main(argv=None):
     for corner in stage_fit.SIZING_CORNERS:
         print(f"compare: {corner}: simulated figures from {sources[corner]}")
         timing = stage_fit.refit_timing(refit.factors, refit.clock, [runs[corner]["high_share"]], f"refit at {corner}")
-        for line in corner_report(corner, runs[corner], models[corner], wires, widths, size_div23.TABLES, timing,
+        for line in corner_report(corner, runs[corner], models[corner], wires, widths, stage_model.TABLES, timing,
                                   searched[corner]):
             print(line)
     return 0

@@ -11,11 +11,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from gp import characterise, size_div23
+from gp import characterise, stage_model
 from gp import wires as wire_table
 
 ROOT = Path(__file__).resolve().parent.parent
-STAGE_FIT = size_div23.STAGE_FIT
+STAGE_FIT = stage_model.STAGE_FIT
 GENERATOR = "gp/stage_fit.py"
 SIZING_CORNERS = characterise.DELAY_CORNERS
 VDD = 1.62
@@ -45,7 +45,7 @@ TRANSITIONS = {
     "a2_rise": ("fall", ["a2_rise"]),
     "a2_fall": ("rise", ["q1_fall", "qn1_rise", "a2_fall"]),
 }
-STAGE_PATH = size_div23.STAGE_PATH
+STAGE_PATH = stage_model.STAGE_PATH
 
 
 class StageFitError(ValueError):
@@ -53,26 +53,16 @@ class StageFitError(ValueError):
 
 
 def positive(value):
-    return size_div23.positive(value)
+    return stage_model.positive(value)
 
 
 # ---- the simulated figures
 
 
-def read_json(path, what):
-    """The JSON document at path; a file that can't be read or parsed is a StageFitError."""
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise StageFitError(f"{path}: cannot read {what} ({error})") from error
-    except ValueError as error:
-        raise StageFitError(f"{path}: not JSON ({error})") from error
-
-
 def read_run(path):
     """{corner, phases_s, high_share, div23_s} at 1.62 V from a model bench's model_params.json."""
     path = Path(path)
-    document = read_json(path, "the model bench's parameters")
+    document = stage_model.read_json(path, "the model bench's parameters", StageFitError)
     if not isinstance(document, dict) or not isinstance(document.get("points"), list):
         raise StageFitError(f"{path}: no 'points' list")
     corner = document.get("corner")
@@ -163,7 +153,7 @@ def netlist_devices(path, subcircuit=SUBCIRCUIT):
             found = found or inside
         elif words[0] == ".ends":
             inside = False
-        elif inside and words[0][0] == "x" and device_of(words[0]) in size_div23.DEVICES:
+        elif inside and words[0][0] == "x" and device_of(words[0]) in stage_model.DEVICES:
             parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             nodes = [word for word in words[1:] if "=" not in word]
             try:
@@ -181,7 +171,7 @@ def netlist_devices(path, subcircuit=SUBCIRCUIT):
 def device_of(instance):
     """The program's device of a netlist instance: xnq2 and its mirrored half xnq2b are nq2."""
     name = instance[1:]
-    if name not in size_div23.DEVICES and name.endswith("b") and size_div23.STACK_OF.get(name[:-1]):
+    if name not in stage_model.DEVICES and name.endswith("b") and stage_model.STACK_OF.get(name[:-1]):
         return name[:-1]
     return name
 
@@ -194,7 +184,7 @@ def netlist_widths(path, subcircuit=SUBCIRCUIT):
     for instance, (_nodes, width) in netlist_devices(path, subcircuit).items():
         name = device_of(instance)
         widths[name] = round(widths.get(name, 0.0) + width, 6)
-    missing = [name for name in size_div23.FLIP_FLOPS if name not in widths]
+    missing = [name for name in stage_model.FLIP_FLOPS if name not in widths]
     if missing:
         raise StageFitError(f"{path}: devices {', '.join('x' + name for name in missing)} missing")
     return widths
@@ -207,19 +197,20 @@ def netlist_form(path, subcircuit=SUBCIRCUIT):
              if device_of(instance) in ("nq2", "nmode") and "a1" in (nodes[0], nodes[2])]
     if len(set(on_a1)) != 1:
         raise StageFitError(f"{path}: the modulus device on a1 is not one of nq2 and nmode: {on_a1}")
-    mirrored = {size_div23.STACK_OF[device_of(instance)] for instance in devices if device_of(instance) != instance[1:]}
+    mirrored = {stage_model.STACK_OF[device_of(instance)] for instance in devices
+                if device_of(instance) != instance[1:]}
     try:
-        return size_div23.Form(on_a1[0], frozenset(mirrored))
-    except size_div23.FormError as error:
+        return stage_model.Form(on_a1[0], frozenset(mirrored))
+    except stage_model.FormError as error:
         raise StageFitError(f"{path}: {error}") from error
 
 
 # ---- the program's delays at a corner
 
 
-def device_document(path=size_div23.FIT):
+def device_document(path=stage_model.FIT):
     """gp/fit.json as written by gp/characterise.py: the fit and its corner tables."""
-    fit = size_div23.load_fit(path)
+    fit = stage_model.load_fit(path)
     document = json.loads(Path(path).read_text())
     corners = document.get("corners")
     if not isinstance(corners, dict) or not all(name in corners for name in SIZING_CORNERS):
@@ -238,24 +229,24 @@ def corner_fit(fit, tables):
             own[f"stack_{kind}"] = tables[f"stack_{kind}"]
     except (KeyError, TypeError, ValueError) as error:
         raise StageFitError(f"device tables garbled: {error!r}") from error
-    return size_div23.check_fit(own)
+    return stage_model.check_fit(own)
 
 
-def corner_fits(fit_path=size_div23.FIT):
+def corner_fits(fit_path=stage_model.FIT):
     """{corner: fit} with each sizing corner's own device tables."""
     fit, corners = device_document(fit_path)
     return {name: corner_fit(fit, corners[name]) for name in SIZING_CORNERS}
 
 
-def corner_models(fit_path=size_div23.FIT, present=None, form=size_div23.DRAWN):
+def corner_models(fit_path=stage_model.FIT, present=None, form=stage_model.DRAWN):
     """{corner: Models} with each sizing corner's own device tables, for the devices given."""
-    return {name: size_div23.Models(fit, present, form) for name, fit in corner_fits(fit_path).items()}
+    return {name: stage_model.Models(fit, present, form) for name, fit in corner_fits(fit_path).items()}
 
 
 def core_form(core):
     try:
-        return size_div23.Form.of(core.get("form"))
-    except size_div23.FormError as error:
+        return stage_model.Form.of(core.get("form"))
+    except stage_model.FormError as error:
         raise StageFitError(f"core {core.get('name')}: {error}") from error
 
 
@@ -265,10 +256,10 @@ def core_wires(core):
     nets = core["wires"]["nets_f"]
     form = core_form(core)
     present = set(core["widths_um"])
-    needed = [net for node, terms in size_div23.nodes(form).items() if any(name in present for name, _t in terms)
-              for net in size_div23.wire_nets(form, node)]
+    needed = [net for node, terms in stage_model.nodes(form).items() if any(name in present for name, _t in terms)
+              for net in stage_model.wire_nets(form, node)]
     if "px2" in present:
-        needed += list(size_div23.DIV2A_NODES)
+        needed += list(stage_model.DIV2A_NODES)
     missing = [net for net in needed if net not in nets]
     if missing:
         raise StageFitError(f"core {core['name']}: its wire table lacks {', '.join(missing)}")
@@ -277,7 +268,7 @@ def core_wires(core):
 
 def branch_values(models, wires, widths, factors=None):
     """Seconds of each branch that the devices allow, at given widths."""
-    return {name: delay.value(widths) for name, delay in size_div23.branch_delays(models, wires, factors).items()}
+    return {name: delay.value(widths) for name, delay in stage_model.branch_delays(models, wires, factors).items()}
 
 
 def transitions(models, wires, widths, timing):
@@ -301,11 +292,11 @@ class Core:
         self.widths = entry["widths_um"]
         self.form = core_form(entry)
         self.wires = core_wires(entry)
-        self.models = {corner: size_div23.Models(fit, self.widths, self.form) for corner, fit in fits.items()}
+        self.models = {corner: stage_model.Models(fit, self.widths, self.form) for corner, fit in fits.items()}
         self.runs = entry["corners"]
 
 
-def cores_of(document, fit_path=size_div23.FIT):
+def cores_of(document, fit_path=stage_model.FIT):
     fits = corner_fits(fit_path)
     return [Core(entry, fits) for entry in document["cores"]]
 
@@ -316,7 +307,7 @@ def cores_of(document, fit_path=size_div23.FIT):
 def fit_timing(cores):
     """Factors per branch kind and the clock term, least squares of the relative error over every
     core's transitions at both sizing corners."""
-    columns = size_div23.KINDS + ["clock"]
+    columns = stage_model.KINDS + ["clock"]
     rows = []
     for core in cores:
         for corner in SIZING_CORNERS:
@@ -324,7 +315,7 @@ def fit_timing(cores):
             for name, (_edge, path) in TRANSITIONS.items():
                 row = dict.fromkeys(columns, 0.0)
                 for branch in path:
-                    row[size_div23.BRANCH_KINDS[branch]] += branches[branch]
+                    row[stage_model.BRANCH_KINDS[branch]] += branches[branch]
                 row["clock"] = 1.0
                 simulated = core.runs[corner]["phases_s"][name]
                 rows.append([row[key] / simulated for key in columns])
@@ -353,7 +344,7 @@ def refit_timing(factors, clock, shares, name="refit"):
     phase of those given."""
     high = min(shares)
     low = min(1 - share for share in shares)
-    return size_div23.Timing(dict(factors), clock, high, low, name)
+    return stage_model.Timing(dict(factors), clock, high, low, name)
 
 
 def errors(cores, timing):
@@ -378,14 +369,14 @@ def worst(table):
 def core_entry(name, widths, wires_path, runs, netlist, form, simulated_by=SIMULATED_BY):
     """A core as stored: what was simulated, its form and widths and its own wire table's figures."""
     wires_path = Path(wires_path)
-    document, nets = wire_table.read(wires_path)
+    document, nets = stage_model.read_wires(wires_path)
     return {"name": name, "netlist": netlist, "simulated_by": simulated_by, "form": form.entry(),
             "widths_um": dict(widths),
             "wires": {"table": str(wires_path), "source": document.get("source"), "nets_f": nets},
             "corners": {corner: runs[corner] for corner in SIZING_CORNERS}}
 
 
-def document_for(entries, timing, command, fit_path=size_div23.FIT):
+def document_for(entries, timing, command, fit_path=stage_model.FIT):
     cores = [Core(entry, corner_fits(fit_path)) for entry in entries]
     (core, corner, name), error = worst(errors(cores, timing))
     return {
@@ -404,7 +395,7 @@ def check_core(entry):
     name = entry["name"]
     core_form(entry)
     widths = entry.get("widths_um")
-    if not (isinstance(widths, dict) and set(size_div23.FLIP_FLOPS) <= set(widths) <= set(size_div23.DEVICES)
+    if not (isinstance(widths, dict) and set(stage_model.FLIP_FLOPS) <= set(widths) <= set(stage_model.DEVICES)
             and all(positive(w) for w in widths.values())):
         raise StageFitError(f"core {name}: widths missing or garbled: {widths!r}")
     nets = (entry.get("wires") or {}).get("nets_f") if isinstance(entry.get("wires"), dict) else None
@@ -440,7 +431,7 @@ def check_document(document):
         raise StageFitError(f"a core given twice: {names}")
     fit = document.get("fit")
     factors = fit.get("factors") if isinstance(fit, dict) else None
-    if not (isinstance(factors, dict) and set(factors) == set(size_div23.KINDS)
+    if not (isinstance(factors, dict) and set(factors) == set(stage_model.KINDS)
             and all(positive(k) for k in factors.values()) and positive(fit.get("clock_s"))):
         raise StageFitError(f"factors or clock term missing or garbled: {fit!r}")
     if document.get("tolerance") != TOLERANCE:
@@ -449,18 +440,16 @@ def check_document(document):
     return refit_timing(factors, float(fit["clock_s"]), shares)
 
 
-def load(path=STAGE_FIT, fit_path=size_div23.FIT):
+def load(path=STAGE_FIT, fit_path=stage_model.FIT):
     """The refitted timing of a stage fit file, after checking that it reproduces its own figures:
     every stored transition of every core within TOLERANCE, and the stored factors equal to a
     fresh refit."""
-    path = Path(path)
-    document = read_json(path, "the stage fit")
-    try:
+    def checked(document):
         timing = check_document(document)
         verify(cores_of(document, fit_path), timing)
-    except StageFitError as error:
-        raise StageFitError(f"{path}: {error}") from error
-    return timing, document
+        return timing, document
+
+    return stage_model.read_json(path, "the stage fit", StageFitError, checked)
 
 
 def verify(cores, timing):
@@ -470,7 +459,7 @@ def verify(cores, timing):
         raise StageFitError(f"core {core} {corner} {name}: predicted {error:+.1%} off the simulated figure "
                             f"(tolerance {TOLERANCE:.0%})")
     refit = fit_timing(cores)
-    for key in size_div23.KINDS:
+    for key in stage_model.KINDS:
         if not math.isclose(refit.factors[key], timing.factors[key], rel_tol=REFIT_REL):
             raise StageFitError(f"factor {key} = {timing.factors[key]:.6g}, its figures give {refit.factors[key]:.6g}")
     if not math.isclose(refit.clock, timing.clock, rel_tol=REFIT_REL):
@@ -482,7 +471,7 @@ def newest_core(document):
     return document["cores"][-1]
 
 
-def refit(entries, command, out, fit_path=size_div23.FIT):
+def refit(entries, command, out, fit_path=stage_model.FIT):
     """Fit the cores, check the result and write it; the timing and the document."""
     cores = [Core(check_core(entry), corner_fits(fit_path)) for entry in entries]
     timing = fit_timing(cores)
@@ -503,13 +492,15 @@ def main(argv=None):
     add.add_argument("params", nargs="*", help="model_params.json of ss_hot and ss_cold (model bench, search=0)")
     add.add_argument("--run", action="store_true", help="run the model bench at both corners into build/gp_ref")
     add.add_argument("--netlist", default="spice/dobet_div23.spice", help="the netlist the core was drawn from")
-    add.add_argument("--wires", default=str(size_div23.WIRES), help="wire table of the core's extraction")
+    add.add_argument("--wires", default=str(stage_model.WIRES), help="wire table of the core's extraction")
     for sub in (again, add):
         sub.add_argument("--stage-fit", default=str(STAGE_FIT), help="stage fit file to read and write")
     args = parser.parse_args(argv)
     try:
-        document = read_json(args.stage_fit, "the stage fit") if Path(args.stage_fit).exists() or \
-            args.command == "refit" else {"cores": []}
+        if Path(args.stage_fit).exists() or args.command == "refit":
+            document = stage_model.read_json(args.stage_fit, "the stage fit", StageFitError)
+        else:
+            document = {"cores": []}
         entries = [entry for entry in document.get("cores", []) if isinstance(entry, dict)]
         if args.command == "add":
             runs = runs_from(args.params, args.run)
@@ -521,7 +512,7 @@ def main(argv=None):
         else:
             command = "refit"
         timing, document = refit(entries, command, args.stage_fit)
-    except (StageFitError, size_div23.FitError, wire_table.WireError) as error:
+    except (StageFitError, stage_model.FitError, wire_table.WireError) as error:
         print(f"stage_fit: error: {error}", file=sys.stderr)
         return 1
     for key, value in timing.factors.items():

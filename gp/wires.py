@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# the committed wire table; gp.stage_model reads it (read_wires)
 TABLE = Path(__file__).with_name("wires.json")
 GENERATOR = "gp/wires.py"
 SOURCE = "build/signoff/dobet.sim.presc/netlists/dobet_core.spice"
@@ -136,26 +137,6 @@ def check(document):
     if missing:
         raise WireError(f"nets {', '.join(missing)} missing")
     return {net: float(value) for net, value in nets.items()}
-
-
-def read(path=TABLE):
-    """(the document, {net: farads}) of a committed wire table."""
-    path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except OSError as error:
-        raise WireError(f"{path}: cannot read the wire table ({error})") from error
-    except ValueError as error:
-        raise WireError(f"{path}: not JSON ({error})") from error
-    try:
-        return document, check(document)
-    except WireError as error:
-        raise WireError(f"{path}: {error}") from error
-
-
-def load(path=TABLE):
-    """{net: farads} of a committed wire table."""
-    return read(path)[1]
 
 
 def main(argv=None):

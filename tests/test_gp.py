@@ -1,5 +1,6 @@
 """Geometric-programming sizing"""
 
+import ast
 import json
 import math
 import subprocess
@@ -8,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from dobet.gp import GPError, Monomial, Program, condense, variable
-from gp import characterise, size_div23, stage_fit
+from gp.solver import GPError, Monomial, Program, condense, variable
+from gp import characterise, size_div23, stage_fit, stage_model
 from gp import wires as wire_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +33,7 @@ def wires():
 
 @pytest.fixture(scope="module")
 def sizing(timing, wires):
-    result = size_div23.size(size_div23.load_fit(FIT), timing, wires)
+    result = size_div23.size(stage_model.load_fit(FIT), timing, wires)
     period = result["solution"].values["period"]
     print(f"\nsizing: period {period * 1e12:.1f} ps, active {len(result['solution'].active)}")
     return result
@@ -204,35 +205,35 @@ def test_condensed_sequence_solves_a_signomial_deadline():
 
 def test_forms():
     # drawn: nq2 on a1, the modulus stack and FFm's pull-up stack as mirrored halves
-    assert size_div23.DRAWN.a1 == "nq2" and size_div23.DRAWN.mirrored == {"nq2", "px1"}
-    assert size_div23.BEFORE_FFM.bare("nq2") is None and size_div23.DRAWN.bare("nmode") == "nq2"
-    mirrored = size_div23.Form("nq2", {"nq2", "px1"})
+    assert stage_model.DRAWN.a1 == "nq2" and stage_model.DRAWN.mirrored == {"nq2", "px1"}
+    assert stage_model.BEFORE_FFM.bare("nq2") is None and stage_model.DRAWN.bare("nmode") == "nq2"
+    mirrored = stage_model.Form("nq2", {"nq2", "px1"})
     assert mirrored.halves("nmode") == 2 and mirrored.halves("px3") == 2 and mirrored.halves("ny1") == 1
-    assert size_div23.Form.of(mirrored.entry()) == mirrored
-    for bad in (lambda: size_div23.Form("nq1"), lambda: size_div23.Form("nq2", {"pa1"}),
-                lambda: size_div23.Form("nmode", {"nq2"}), lambda: size_div23.Form.of({"a1": "nq2"}),
-                lambda: size_div23.Form.of(None)):
-        with pytest.raises(size_div23.FormError):
+    assert stage_model.Form.of(mirrored.entry()) == mirrored
+    for bad in (lambda: stage_model.Form("nq1"), lambda: stage_model.Form("nq2", {"pa1"}),
+                lambda: stage_model.Form("nmode", {"nq2"}), lambda: stage_model.Form.of({"a1": "nq2"}),
+                lambda: stage_model.Form.of(None)):
+        with pytest.raises(stage_model.FormError):
             bad()
 
 
 def test_nodes_of_the_drawn_form():
-    nodes = size_div23.nodes(size_div23.DRAWN)
+    nodes = stage_model.nodes(stage_model.DRAWN)
     # a1 also carries the keeper's end contact, b1 the keeper's gate
     assert nodes["a1"] == [("pa1", "d"), ("nq1", "d"), ("nq2", "d"), ("nb1", "g"), ("ka", "d")]
     assert ("ka", "g") in nodes["b1"] and nodes["ak"] == [("ka", "b"), ("kb", "b")]
     assert nodes["m1"] == [("nq2", "b"), ("nmode", "b")]
     # a mirrored stack's second half is a wire net of its inner node
-    assert size_div23.wire_nets(size_div23.DRAWN, "m1") == ["m1", "m1b"]
-    assert size_div23.wire_nets(size_div23.DRAWN, "sx2") == ["sx2", "sx2b"]
-    assert size_div23.wire_nets(size_div23.DRAWN, "fy") == ["fy"]
+    assert stage_model.wire_nets(stage_model.DRAWN, "m1") == ["m1", "m1b"]
+    assert stage_model.wire_nets(stage_model.DRAWN, "sx2") == ["sx2", "sx2b"]
+    assert stage_model.wire_nets(stage_model.DRAWN, "fy") == ["fy"]
     assert sorted(nodes["sx1"]) == [("px1", "b"), ("px2", "b")]
     assert sorted(nodes["xm"]) == [("nx1", "d"), ("nx2", "d"), ("ny1", "g"), ("px3", "d")]
     # FFm's clock from q1, not q23
     assert ("pk1", "g") in nodes["q1"] and ("nk1", "g") in nodes["q1"]
     assert sorted(name for name, _t in nodes["qk"]) == ["nk", "nmo2", "ny2", "pk", "px3", "py"]
     assert nodes["q23"] == [("po", "d"), ("no", "d")]
-    before = size_div23.nodes(size_div23.BEFORE_FFM)
+    before = stage_model.nodes(stage_model.BEFORE_FFM)
     assert ("nmode", "m") in before["a1"] and ("nq2", "d") not in before["a1"]
     assert before["m1"] == [("nmode", "d"), ("nq2", "d")]
 
@@ -240,7 +241,7 @@ def test_nodes_of_the_drawn_form():
 # sizing of the 2/3 stage
 
 def test_period_is_the_longest_path(sizing, timing, wires):
-    models = size_div23.Models(size_div23.load_fit(FIT))
+    models = stage_model.Models(stage_model.load_fit(FIT))
     paths = size_div23.period_paths(models, wires, timing)
     widths = sizing["continuous"]
     longest = max(path.shortest(widths) for path in paths.values())
@@ -258,9 +259,9 @@ def test_period_is_the_longest_path(sizing, timing, wires):
 
 
 def test_conditions_by_hand(sizing, timing, wires):
-    models = size_div23.Models(size_div23.load_fit(FIT))
+    models = stage_model.Models(stage_model.load_fit(FIT))
     w = sizing["continuous"]
-    d = {name: delay.value(w) for name, delay in size_div23.branch_delays(models, wires, timing.factors).items()}
+    d = {name: delay.value(w) for name, delay in stage_model.branch_delays(models, wires, timing.factors).items()}
     paths = size_div23.period_paths(models, wires, timing)
     # the post-mode a1 rise inside the ck-low phase, from the clock edge
     assert paths["input_a1_high_after_mode"].shortest(w) == pytest.approx(
@@ -285,9 +286,9 @@ def monomial(fit, key, width):
 
 def test_a1_loads_by_hand(sizing, wires):
     # one unmirrored modulus stack, so each term is one device's
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     w = sizing["continuous"]
-    delays = size_div23.branch_delays(size_div23.Models(fit, form=size_div23.Form("nq2")), wires)
+    delays = stage_model.branch_delays(stage_model.Models(fit, form=stage_model.Form("nq2")), wires)
     # nq2's and the keeper's end contacts on a1; m1 the bare diffusion between nq2 and nmode, one side of each
     a1 = (monomial(fit, "cd_p", w["pa1"]) + monomial(fit, "cd_n", w["nq1"]) + monomial(fit, "cd_n", w["nq2"])
           + monomial(fit, "cg_n", w["nb1"]) + monomial(fit, "cd_n", w["ka"]) + wires["a1"])
@@ -307,46 +308,46 @@ def test_a1_loads_by_hand(sizing, wires):
 
 def test_a1_of_the_core_drawn_before_ffm(wires):
     # nmode's shared middle drain on a1, no channel with a1, m1 contacted
-    fit = size_div23.load_fit(FIT)
-    models = size_div23.Models(fit, size_div23.FLIP_FLOPS, size_div23.BEFORE_FFM)
-    point = dict.fromkeys(size_div23.DEVICES, 1.0)
-    loads = size_div23.node_loads(models, wires)
+    fit = stage_model.load_fit(FIT)
+    models = stage_model.Models(fit, stage_model.FLIP_FLOPS, stage_model.BEFORE_FFM)
+    point = dict.fromkeys(stage_model.DEVICES, 1.0)
+    loads = stage_model.node_loads(models, wires)
     grown = loads["a1"].value(dict(point, nmode=4.0)) - loads["a1"].value(point)
     assert grown == pytest.approx(0.77 * (monomial(fit, "cd_n", 4.0) - monomial(fit, "cd_n", 1.0)), rel=1e-9)
     assert loads["a1"].value(dict(point, nq2=4.0)) == pytest.approx(loads["a1"].value(point), rel=1e-12)
-    delays = size_div23.branch_delays(models, wires)
+    delays = stage_model.branch_delays(models, wires)
     assert delays["a1_rise"].value(point) == pytest.approx(delays["a1_rise_plain"].value(point), rel=1e-12)
     assert "a1_rise_after_mode" not in delays
 
 
 def test_mirrored_stack_by_hand(wires):
     # two halves of W / 2 in parallel: half the resistance of one, two end contacts, both inner nodes
-    fit = size_div23.load_fit(FIT)
-    form = size_div23.Form("nq2", {"nq2"})
-    models = size_div23.Models(fit, form=form)
-    point = dict(dict.fromkeys(size_div23.DEVICES, 1.0), nq2=3.0, nmode=3.0)
+    fit = stage_model.load_fit(FIT)
+    form = stage_model.Form("nq2", {"nq2"})
+    models = stage_model.Models(fit, form=form)
+    point = dict(dict.fromkeys(stage_model.DEVICES, 1.0), nq2=3.0, nmode=3.0)
     assert models.resistance("nq2").value(point) == pytest.approx(monomial(fit, "r_n", 1.5) / 2, rel=1e-12)
     assert models.drain("nq2").value(point) == pytest.approx(2 * monomial(fit, "cd_n", 1.5), rel=1e-12)
-    held = {net: value for net, value in wire_table.load().items() if net != "m1b"}
+    held = {net: value for net, value in stage_model.load_wire_table().items() if net != "m1b"}
     table, estimated = size_div23.node_wires({**held, "m1": 0.1 * FF}, form)
     assert "m1b" in estimated and table["m1b"] == pytest.approx(0.1 * FF)
-    loads = size_div23.node_loads(models, table)
+    loads = stage_model.node_loads(models, table)
     assert loads["m1"].value(point) == pytest.approx(4 * 0.79 * monomial(fit, "cd_n", 1.5) + 0.2 * FF, rel=1e-9)
     # the sizing's variable is the stack's total width, at most two finger heights
-    assert size_div23.Models(fit, form=form, alias=True).width_name("nmode") == "nq2"
+    assert stage_model.Models(fit, form=form, alias=True).width_name("nmode") == "nq2"
 
 
 def test_clock_and_data_nodes_carry_their_gates(sizing, wires):
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     w = sizing["continuous"]
-    loads = size_div23.node_loads(size_div23.Models(fit), wires)
+    loads = stage_model.node_loads(stage_model.Models(fit), wires)
     cg = lambda kind, width: monomial(fit, f"cg_{kind}", width)
     cd = lambda kind, width: monomial(fit, f"cd_{kind}", width)
     # q1 drives FFm's clock inverter besides the loop's
     q1 = (cd("p", w["pq1"]) + cd("n", w["nc1"]) + cg("n", w["nq1"]) + cg("p", w["pi1"]) + cg("n", w["ni1"])
           + cg("p", w["pk1"]) + cg("n", w["nk1"]) + wires["q1"])
     assert loads["q1"].value(w) == pytest.approx(q1, rel=1e-9)
-    div2 = size_div23.div2_devices()
+    div2 = stage_model.div2_devices()
     clocked = sum(cg(*div2[name]) for name in ("xp2", "xp3", "xn3", "xn5"))
     # q23 only DIV2a's clocked gates; qk FFm's
     q23 = cd("p", w["po"]) + cd("n", w["no"]) + wires["q23"] + clocked
@@ -363,14 +364,14 @@ def test_clock_and_data_nodes_carry_their_gates(sizing, wires):
 
 def test_xm_rise_by_hand(sizing, wires):
     # one unmirrored pull-up stack, so each term is one device's
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     w = sizing["continuous"]
-    models = size_div23.Models(fit, form=size_div23.Form("nq2"))
-    loads = {node: load.value(w) for node, load in size_div23.node_loads(models, wires).items()}
+    models = stage_model.Models(fit, form=stage_model.Form("nq2"))
+    loads = {node: load.value(w) for node, load in stage_model.node_loads(models, wires).items()}
     r = lambda name: monomial(fit, "r_p", w[name])
     series = r("px1") + r("px2") + r("px3")
     stack = fit["stack_p"]
-    delays = {name: d.value(w) for name, d in size_div23.branch_delays(models, wires).items()}
+    delays = {name: d.value(w) for name, d in stage_model.branch_delays(models, wires).items()}
     # qk falls last: the inner nodes are charged, xm through the three
     assert delays["xm_rise_qk"] == pytest.approx(0.69 * stack * series * loads["xm"], rel=1e-9)
     # qa falls last: sx2 charges too, through px1 and px2
@@ -383,20 +384,20 @@ def test_xm_rise_by_hand(sizing, wires):
 
 
 def test_div2_from_its_netlist(tmp_path):
-    devices = size_div23.div2_devices(CASES / "div2_known.spice")
+    devices = stage_model.div2_devices(CASES / "div2_known.spice")
     assert devices["xp6"] == ("p", 3.0) and devices["xn6"] == ("n", 1.5) and devices["xn1"] == ("n", 0.42)
-    assert set(devices) == set(size_div23.DIV2_DEVICES)
+    assert set(devices) == set(stage_model.DIV2_DEVICES)
     # the netlist's own, as the program reads it
-    assert set(size_div23.div2_devices()) == set(instances(ROOT / "spice" / "dobet_div2.spice", "dobet_div2"))
+    assert set(stage_model.div2_devices()) == set(instances(ROOT / "spice" / "dobet_div2.spice", "dobet_div2"))
     for change in (lambda t: t.replace("xn6 q qn vss vss sky130_fd_pr__nfet_01v8\n+ w=1.5", "* gone\n+ w=1.5"),
                    lambda t: t.replace("w=1.5", "w=wide"),
                    lambda t: t.replace("sky130_fd_pr__pfet_01v8 w=3", "sky130_fd_pr__pfet_3v3 w=3")):
         path = tmp_path / "div2.spice"
         path.write_text(change((CASES / "div2_known.spice").read_text()))
-        with pytest.raises(size_div23.FitError):
-            size_div23.div2_devices(path)
-    with pytest.raises(size_div23.FitError):
-        size_div23.div2_devices(tmp_path / "absent.spice")
+        with pytest.raises(stage_model.FitError):
+            stage_model.div2_devices(path)
+    with pytest.raises(stage_model.FitError):
+        stage_model.div2_devices(tmp_path / "absent.spice")
 
 
 def test_modulus_budget_holds_at_the_optimum(sizing):
@@ -415,9 +416,9 @@ def test_modulus_budget_holds_at_the_optimum(sizing):
 def test_stacks_on_the_grid(sizing):
     widths = sizing["widths"]
     form = sizing["form"]
-    for stack, (devices, _end, _inner) in size_div23.STACKS.items():
+    for stack, (devices, _end, _inner) in stage_model.STACKS.items():
         assert len({widths[name] for name in devices}) == 1, stack
-        kind = size_div23.DEVICES[devices[0]][0]
+        kind = stage_model.DEVICES[devices[0]][0]
         halves = form.halves(devices[0])
         # each half one finger, on the grid
         assert halves * size_div23.MIN_WIDTH <= widths[devices[0]] <= halves * size_div23.FINGER_HEIGHT[kind], stack
@@ -427,7 +428,7 @@ def test_stacks_on_the_grid(sizing):
 
 def test_mirrored_sizing(sizing):
     form = sizing["form"]
-    assert form == size_div23.DRAWN and "nq2" in form.mirrored
+    assert form == stage_model.DRAWN and "nq2" in form.mirrored
     widths = sizing["widths"]
     assert widths["nq2"] == widths["nmode"] <= 2 * size_div23.FINGER_HEIGHT["n"]
     half = widths["nq2"] / 2
@@ -441,10 +442,10 @@ def test_mirrored_sizing(sizing):
 def test_a_floor_above_one_finger_needs_halves(timing):
     # px1's floor (4 um) is more than one pfet finger (2.1 um): one unmirrored stack cannot hold it
     assert size_div23.FLOORS["px1"] > size_div23.FINGER_HEIGHT["p"]
-    form = size_div23.Form("nq2", {"nq2"})
+    form = stage_model.Form("nq2", {"nq2"})
     wires = size_div23.load_wires(form=form)[0]
     with pytest.raises(GPError):
-        size_div23.size(size_div23.load_fit(FIT), timing, wires, form=form)
+        size_div23.size(stage_model.load_fit(FIT), timing, wires, form=form)
 
 
 def test_budgets_hold(sizing, wires):
@@ -457,14 +458,14 @@ def test_budgets_hold(sizing, wires):
 
 
 def test_current_counts_wires_and_ffm(sizing, wires):
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     w = sizing["continuous"]
-    models = size_div23.Models(fit)
+    models = stage_model.Models(fit)
     with_wires = size_div23.supply_current(models, wires).value(w)
     bare = size_div23.supply_current(models, dict.fromkeys(wires, 1e-21)).value(w)
     toggled = sum(wires[node] for node in size_div23.TOGGLING)
     data = sum(wires[node] for node in size_div23.DATA_NODES)
-    fixed = sum(wires[node] for node in size_div23.DIV2A_NODES)
+    fixed = sum(wires[node] for node in stage_model.DIV2A_NODES)
     assert fixed > 0
     expected = size_div23.OVERHEAD * fit["vdd_tt"] * size_div23.CURRENT_FREQUENCY * (0.5 * toggled + data / 8)
     assert with_wires - bare == pytest.approx(expected, rel=1e-6)
@@ -475,20 +476,20 @@ def test_current_counts_wires_and_ffm(sizing, wires):
 
 
 def test_a_stage_without_ffm_has_no_ffm_branches(wires, timing):
-    fit = size_div23.load_fit(FIT)
-    models = size_div23.Models(fit, size_div23.FLIP_FLOPS)
-    delays = size_div23.branch_delays(models, wires)
+    fit = stage_model.load_fit(FIT)
+    models = stage_model.Models(fit, stage_model.FLIP_FLOPS)
+    delays = stage_model.branch_delays(models, wires)
     assert "a1_rise" in delays and "q23_rise" in delays
     assert not {"xm_rise_qa", "ym_fall", "mode_rise", "mode_fall", "qk_rise", "qa_fall", "e_fall"} & set(delays)
     paths = size_div23.period_paths(models, wires, timing)
     assert "mode_rise_budget" not in paths and "setup_xm_after_qa" not in paths
     assert size_div23.deadline_paths(models, wires, timing) == {}
-    with pytest.raises(size_div23.Absent):
+    with pytest.raises(stage_model.Absent):
         models.resistance("px1")
     # q1 without FFm's clock inverter
-    point = dict.fromkeys(size_div23.DEVICES, 1.0)
-    full = size_div23.node_loads(size_div23.Models(fit), wires)["q1"].value(point)
-    assert size_div23.node_loads(models, wires)["q1"].value(point) < full
+    point = dict.fromkeys(stage_model.DEVICES, 1.0)
+    full = stage_model.node_loads(stage_model.Models(fit), wires)["q1"].value(point)
+    assert stage_model.node_loads(models, wires)["q1"].value(point) < full
 
 
 def test_missing_wires_take_the_median_of_their_kind():
@@ -527,7 +528,7 @@ def test_netlist_has_the_programs_devices(netlist):
 def test_netlist_carries_the_grid_widths(sizing, netlist):
     # fails until spice/dobet_div23.spice carries the program's sizes in the program's form
     assert netlist_form() == sizing["form"], f"netlist draws {netlist_form().describe()}"
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     expected = size_div23.instances(sizing["widths"], sizing["form"])
     assert set(netlist) == set(expected)
     for instance, (*_nodes, w, ad, as_, pd, ps) in expected.items():
@@ -542,10 +543,10 @@ def fit_length():
 
 
 def test_netlist_lines_known_answers():
-    widths = dict.fromkeys(size_div23.DEVICES, 1.0)
+    widths = dict.fromkeys(stage_model.DEVICES, 1.0)
     widths.update(nq2=2.0, nmode=2.0, pa1=1.15)
-    lines = {line.split()[0]: line for line in size_div23.netlist_lines(widths, size_div23.Form("nq2"))}
-    assert len(lines) == len(size_div23.DEVICES)
+    lines = {line.split()[0]: line for line in size_div23.netlist_lines(widths, stage_model.Form("nq2"))}
+    assert len(lines) == len(stage_model.DEVICES)
     assert lines["xpa1"] == ("xpa1 a1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 "
                              "pd=2.88 ps=2.88")
     # nq2's end contact on a1, the bare m1 side 0.39 x 2 / 2
@@ -554,7 +555,7 @@ def test_netlist_lines_known_answers():
                                "pd=0.39 ps=4.58")
     assert lines["xpx2"].endswith("w=1 l=0.15 ad=0.195 as=0.195 pd=0.39 ps=0.39")
     # a mirrored stack: halves of w / 2, the shared rail contact halved
-    form = size_div23.Form("nq2", {"px1"})
+    form = stage_model.Form("nq2", {"px1"})
     lines = {line.split()[0]: line for line in size_div23.netlist_lines(dict(widths, px1=4.0, px2=4.0, px3=4.0), form)}
     assert lines["xpx1b"] == "xpx1b sx1b e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.39 as=0.29 pd=0.39 ps=0.29"
     assert lines["xpx3b"] == "xpx3b xm qk sx2b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.39 pd=4.58 ps=0.39"
@@ -563,7 +564,7 @@ def test_netlist_lines_known_answers():
 def test_every_mosfet_has_junctions(netlist):
     mosfets = {name: parameters for name, (positional, parameters) in netlist.items()
                if positional[-1].startswith("sky130_fd_pr__") and "fet_" in positional[-1]}
-    assert len(mosfets) >= len(size_div23.FLIP_FLOPS)
+    assert len(mosfets) >= len(stage_model.FLIP_FLOPS)
     for name, parameters in mosfets.items():
         for key in ["ad", "as", "pd", "ps"]:
             assert key in parameters, f"{name} has no {key}"
@@ -572,7 +573,7 @@ def test_every_mosfet_has_junctions(netlist):
 
 def test_grid_widths_entry_point(sizing):
     assert size_div23.grid_widths(FIT) == sizing["widths"]
-    assert set(sizing["widths"]) == set(size_div23.DEVICES)
+    assert set(sizing["widths"]) == set(stage_model.DEVICES)
     for width in sizing["widths"].values():
         assert size_div23.MIN_WIDTH <= width <= size_div23.MAX_WIDTH
         assert round(width / size_div23.GRID, 6) == round(width / size_div23.GRID)
@@ -586,7 +587,7 @@ def test_json_output():
     assert document["form"] == {"a1": "nq2", "mirrored": ["nq2", "px1"]}
     assert any(name.startswith("dominance_") for name in document["active"])
     # each mirrored stack's devices twice: nq2 and nmode, px1 to px3
-    assert len(document["netlist"]) == len(size_div23.DEVICES) + 5
+    assert len(document["netlist"]) == len(stage_model.DEVICES) + 5
     assert set(document["corners"]) == set(stage_fit.SIZING_CORNERS)
     for corner in document["corners"].values():
         assert set(corner["transitions_s"]) == set(stage_fit.TRANSITIONS)
@@ -632,7 +633,7 @@ def test_dominance_constraints_are_active(sizing):
 
 
 def test_dominance_holds_at_the_optimum(sizing):
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     margins = dominance_margins(fit, sizing["continuous"])
     for name, margin in margins.items():
         assert margin >= 1 - 1e-6, f"{name}: W_strong / (k W_weak) = {margin:.6f}"
@@ -641,18 +642,18 @@ def test_dominance_holds_at_the_optimum(sizing):
 
 
 def test_dominance_holds_on_the_grid(sizing):
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     for name, margin in dominance_margins(fit, sizing["widths"]).items():
         assert margin >= 1 - 1e-12, f"{name}: {margin:.6f} on the grid"
 
 
 def test_grid_rounding_keeps_dominance():
-    fit = size_div23.load_fit(FIT)
-    widths = dict.fromkeys(size_div23.DEVICES, 1.0)
+    fit = stage_model.load_fit(FIT)
+    widths = dict.fromkeys(stage_model.DEVICES, 1.0)
     # pa1 just over its bound from the stack: one grid step narrower
     widths.update(nq2=2.0, nmode=2.0, pa1=round(2.0 / fit["k_pull_down_stack"] + 0.003, 3))
     widths.update(nq1=2.0, pq1=9.0, pq2=9.0, na2=1.0, pa2=1.0)
-    kept = size_div23.keep_dominance(fit, widths, size_div23.DRAWN)
+    kept = size_div23.keep_dominance(fit, widths, stage_model.DRAWN)
     assert kept["pa1"] == pytest.approx(widths["pa1"] - size_div23.GRID)
     assert dominance_margins(fit, kept)["dominance_stack_over_pa1"] >= 1
 
@@ -670,7 +671,7 @@ def test_ratios_come_from_the_skewed_corners():
 
 
 def test_infeasible_dominance_fails(timing, wires):
-    fit = dict(size_div23.load_fit(FIT))
+    fit = dict(stage_model.load_fit(FIT))
     fit["k_pull_up"] = 100.0
     with pytest.raises(GPError):
         size_div23.size(fit, timing, wires)
@@ -678,7 +679,7 @@ def test_infeasible_dominance_fails(timing, wires):
 
 def test_infeasible_budget_fails(timing, wires):
     with pytest.raises(GPError):
-        size_div23.size(size_div23.load_fit(FIT), timing, wires, size_div23.Budgets(current=0.2e-3))
+        size_div23.size(stage_model.load_fit(FIT), timing, wires, size_div23.Budgets(current=0.2e-3))
 
 
 # fit file
@@ -703,21 +704,65 @@ def garble(tmp_path, change):
     lambda d: d.update(generated="by hand"),
 ], ids=["missing", "nan", "sign", "negative", "text", "no_stack_p", "short", "no_fit", "not_generated"])
 def test_garbled_fit_fails(tmp_path, change):
-    with pytest.raises(size_div23.FitError):
-        size_div23.load_fit(garble(tmp_path, change))
+    with pytest.raises(stage_model.FitError):
+        stage_model.load_fit(garble(tmp_path, change))
 
 
 def test_unreadable_fit_fails(tmp_path):
-    with pytest.raises(size_div23.FitError):
-        size_div23.load_fit(tmp_path / "absent.json")
+    with pytest.raises(stage_model.FitError):
+        stage_model.load_fit(tmp_path / "absent.json")
     truncated = tmp_path / "truncated.json"
     truncated.write_text(FIT.read_text()[:2000])
-    with pytest.raises(size_div23.FitError):
-        size_div23.load_fit(truncated)
-    fit = dict(size_div23.load_fit(FIT))
+    with pytest.raises(stage_model.FitError):
+        stage_model.load_fit(truncated)
+    fit = dict(stage_model.load_fit(FIT))
     del fit["r_p"]
-    with pytest.raises(size_div23.FitError):
-        size_div23.size(fit, size_div23.TABLES, size_div23.load_wires()[0])
+    with pytest.raises(stage_model.FitError):
+        size_div23.size(fit, stage_model.TABLES, size_div23.load_wires()[0])
+
+
+def test_gp_modules_import_at_the_top_only():
+    # each module imports alone in a fresh interpreter, and none imports another of gp inside a
+    # function (the way an import circle is hidden)
+    for path in sorted((ROOT / "gp").glob("*.py")):
+        run = subprocess.run([sys.executable, "-c", f"import gp.{path.stem}"], cwd=ROOT, capture_output=True,
+                             text=True)
+        assert run.returncode == 0, f"{path.stem}: {run.stderr}"
+        for function in ast.walk(ast.parse(path.read_text())):
+            if not isinstance(function, (ast.FunctionDef, ast.AsyncFunctionDef)):
+                continue
+            for node in ast.walk(function):
+                names = [node.module or ""] if isinstance(node, ast.ImportFrom) else \
+                    [alias.name for alias in node.names] if isinstance(node, ast.Import) else []
+                assert not any(name.split(".")[0] == "gp" for name in names), f"{path.stem}.{function.name}"
+
+
+def test_shared_reader_names_the_file_and_its_error(tmp_path):
+    # the one JSON reader of the fit, the wire table and the stage fit: each caller's own error,
+    # with the path, for a missing file, a garbled file and a document that its check rejects
+    class Own(ValueError):
+        pass
+
+    def check(document):
+        if "key" not in document:
+            raise Own("no key")
+        return document["key"]
+
+    good = tmp_path / "good.json"
+    good.write_text('{"key": 3}')
+    assert stage_model.read_json(good, "a table", Own) == {"key": 3}
+    assert stage_model.read_json(good, "a table", Own, check) == 3
+    cases = {tmp_path / "absent.json": "cannot read a table", tmp_path / "garbled.json": "not JSON",
+             tmp_path / "keyless.json": "no key"}
+    (tmp_path / "garbled.json").write_text('{"key": ')
+    (tmp_path / "keyless.json").write_text('{"other": 3}')
+    for path, message in cases.items():
+        with pytest.raises(Own) as raised:
+            stage_model.read_json(path, "a table", Own, check)
+        assert str(raised.value).startswith(f"{path}: ") and message in str(raised.value)
+    # an error of another kind from the check is not taken for the caller's
+    with pytest.raises(KeyError):
+        stage_model.read_json(good, "a table", Own, lambda document: document["other"])
 
 
 def test_command_fails_on_a_bad_fit(tmp_path):
@@ -750,7 +795,7 @@ def test_second_solve_trims_free_widths(sizing):
 
 def test_widths_set_after_the_program(sizing):
     # the drawn widths carry the changes made after the program, on the grid, and keep its ratios
-    fit = size_div23.load_fit(FIT)
+    fit = stage_model.load_fit(FIT)
     for name, width in size_div23.AFTER_PROGRAM.items():
         assert sizing["widths"][name] == width, name
         assert round(width / size_div23.GRID, 6) == round(width / size_div23.GRID), name

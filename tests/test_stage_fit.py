@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gp import compare, size_div23, stage_fit
+from gp import compare, size_div23, stage_fit, stage_model
 from gp import wires as wire_table
 from model.characterise import PHASE_TRANSITIONS
 
@@ -68,14 +68,14 @@ def test_transitions_are_the_model_benchs():
         assert edge == edges[name], f"{name} starts at ck {edges[name]}"
         # the path ends in the transition itself (a1/a2 fall end in their input pull-down)
         assert path[-1] == name
-        assert all(branch in size_div23.BRANCH_KINDS for branch in path)
+        assert all(branch in stage_model.BRANCH_KINDS for branch in path)
 
 
 def test_every_kind_is_determined_by_a_transition():
-    kinds = {size_div23.BRANCH_KINDS[b] for _edge, path in stage_fit.TRANSITIONS.values() for b in path}
-    assert kinds == set(size_div23.KINDS)
-    models = size_div23.Models(size_div23.load_fit(size_div23.FIT))
-    assert set(size_div23.branch_delays(models, size_div23.load_wires()[0])) == set(size_div23.BRANCH_KINDS)
+    kinds = {stage_model.BRANCH_KINDS[b] for _edge, path in stage_fit.TRANSITIONS.values() for b in path}
+    assert kinds == set(stage_model.KINDS)
+    models = stage_model.Models(stage_model.load_fit(stage_model.FIT))
+    assert set(stage_model.branch_delays(models, size_div23.load_wires()[0])) == set(stage_model.BRANCH_KINDS)
 
 
 # the stored fit
@@ -97,8 +97,8 @@ def test_each_core_carries_its_own_wiring(stored):
     assert drawn["wires"]["nets_f"]["q1"] == pytest.approx(10.15e-15, abs=0.005e-15)
     assert drawn["wires"]["nets_f"]["a1"] == pytest.approx(5.87e-15, abs=0.005e-15)
     # a core drawn before FFm: its flip-flops only, nmode on a1
-    assert set(drawn["widths_um"]) == set(size_div23.FLIP_FLOPS)
-    assert stage_fit.core_form(drawn) == size_div23.BEFORE_FFM
+    assert set(drawn["widths_um"]) == set(stage_model.FLIP_FLOPS)
+    assert stage_fit.core_form(drawn) == stage_model.BEFORE_FFM
 
 
 def test_the_old_core_keeps_its_form(stored, cores):
@@ -106,7 +106,7 @@ def test_the_old_core_keeps_its_form(stored, cores):
     timing, _ = stage_fit.load(STAGE_FIT)
     drawn = cores[0]
     own = stage_fit.transitions(drawn.models["ss_cold"], drawn.wires, drawn.widths, timing)
-    entry = dict(stored["cores"][0], form=size_div23.Form("nq2").entry())
+    entry = dict(stored["cores"][0], form=stage_model.Form("nq2").entry())
     other = stage_fit.Core(entry, stage_fit.corner_fits())
     moved = stage_fit.transitions(other.models["ss_cold"], other.wires, other.widths, timing)
     assert moved["a1_rise"] != pytest.approx(own["a1_rise"], rel=0.02)
@@ -129,7 +129,7 @@ def test_refit_command_reproduces_the_stored_file(tmp_path, stored):
         assert again["fit"]["factors"][key] == pytest.approx(value, rel=1e-9)
 
 
-@pytest.mark.parametrize("key", size_div23.KINDS + ["clock"])
+@pytest.mark.parametrize("key", stage_model.KINDS + ["clock"])
 @pytest.mark.parametrize("scale", [2.0, 0.5])
 def test_a_factor_of_two_is_caught(tmp_path, stored, cores, key, scale):
     timing, _ = stage_fit.load(STAGE_FIT)
@@ -220,12 +220,12 @@ def test_unreadable_stage_fit_fails(tmp_path):
 
 # the fit on figures with a known answer
 
-def known_entry(name, widths, wires, factors, clock, form=size_div23.BEFORE_FFM):
+def known_entry(name, widths, wires, factors, clock, form=stage_model.BEFORE_FFM):
     fits = stage_fit.corner_fits()
-    timing = size_div23.Timing(factors, clock, 0.5, 0.5, "known")
+    timing = stage_model.Timing(factors, clock, 0.5, 0.5, "known")
     corners = {}
     for corner in stage_fit.SIZING_CORNERS:
-        models = size_div23.Models(fits[corner], widths, form)
+        models = stage_model.Models(fits[corner], widths, form)
         corners[corner] = {"corner": corner, "phases_s": stage_fit.transitions(models, wires, widths, timing),
                            "high_share": 0.5, "div23_s": {"by2": 3e-10, "by3": 3e-10}}
     return {"name": name, "form": form.entry(), "widths_um": widths, "wires": {"nets_f": wires}, "corners": corners}
@@ -239,7 +239,7 @@ def known_cores(entries):
 def test_fit_recovers_known_factors(stored):
     drawn = stored["cores"][0]
     widths, wires = drawn["widths_um"], drawn["wires"]["nets_f"]
-    factors = {kind: 1.5 + 0.5 * index for index, kind in enumerate(size_div23.KINDS)}
+    factors = {kind: 1.5 + 0.5 * index for index, kind in enumerate(stage_model.KINDS)}
     timing = stage_fit.fit_timing(known_cores([known_entry("a", widths, wires, factors, 30 * PS)]))
     for kind, value in factors.items():
         assert timing.factors[kind] == pytest.approx(value, rel=1e-6), kind
@@ -254,14 +254,14 @@ def test_fit_recovers_known_factors(stored):
 def test_fit_takes_every_core(stored):
     drawn = stored["cores"][0]
     widths, wires = drawn["widths_um"], drawn["wires"]["nets_f"]
-    factors = {kind: 2.0 for kind in size_div23.KINDS}
+    factors = {kind: 2.0 for kind in stage_model.KINDS}
     other_widths = {name: round(width * 1.5, 3) for name, width in widths.items()}
     other_wires = {net: value * 0.6 for net, value in wires.items()}
     first = known_entry("first", widths, wires, factors, 30 * PS)
     second = known_entry("second", other_widths, other_wires, factors, 30 * PS)
     # two cores of one law: the law comes back, each core with its own widths and wires
     timing = stage_fit.fit_timing(known_cores([first, second]))
-    assert timing.factors == {kind: pytest.approx(2.0, rel=1e-6) for kind in size_div23.KINDS}
+    assert timing.factors == {kind: pytest.approx(2.0, rel=1e-6) for kind in stage_model.KINDS}
     # a second core whose figures are 20 % slower pulls the factors between the two
     slow = copy.deepcopy(second)
     for figures in slow["corners"].values():
@@ -300,15 +300,15 @@ def test_netlist_widths():
     widths = stage_fit.netlist_widths(DRAWN_NETLIST)
     # the flip-flops, a continued card, and the one FFm device drawn; other devices and dobet_div2 not
     assert widths["nf1"] == 3.99 and widths["nc2"] == 0.42 and widths["pqb"] == 0.84
-    assert set(widths) == set(size_div23.FLIP_FLOPS) | {"pqb"}
-    assert stage_fit.netlist_form(DRAWN_NETLIST) == size_div23.BEFORE_FFM
+    assert set(widths) == set(stage_model.FLIP_FLOPS) | {"pqb"}
+    assert stage_fit.netlist_form(DRAWN_NETLIST) == stage_model.BEFORE_FFM
 
 
 def test_netlist_form_and_mirrored_halves(tmp_path):
     # the drawn order with a mirrored decode stack: each half's width adds to its device
     widths = stage_fit.netlist_widths(MIRRORED_NETLIST)
     assert widths["px1"] == 4.0 and widths["px3"] == 4.0 and widths["nq2"] == widths["nmode"] == 2.0
-    assert stage_fit.netlist_form(MIRRORED_NETLIST) == size_div23.Form("nq2", {"px1"})
+    assert stage_fit.netlist_form(MIRRORED_NETLIST) == stage_model.Form("nq2", {"px1"})
     assert stage_fit.device_of("xpx1b") == "px1" and stage_fit.device_of("xpb1") == "pb1"
     # both modulus devices on a1, or neither: not a form
     for text in (MIRRORED_NETLIST.read_text().replace("xnmode m1 mode vss", "xnmode a1 mode vss"),
@@ -353,7 +353,7 @@ def test_add_command_adds_a_core(tmp_path, stored):
     document = json.loads(path.read_text())
     assert [entry["name"] for entry in document["cores"]] == ["drawn", "again"]
     assert stage_fit.newest_core(document)["widths_um"]["pqb"] == 0.84
-    assert stage_fit.newest_core(document)["form"] == size_div23.BEFORE_FFM.entry()
+    assert stage_fit.newest_core(document)["form"] == stage_model.BEFORE_FFM.entry()
     for key, value in stored["fit"]["factors"].items():
         assert document["fit"]["factors"][key] == pytest.approx(value, rel=1e-6)
     timing, _ = stage_fit.load(path)
@@ -498,12 +498,12 @@ def test_compare_fails_without_figures(tmp_path):
 # the sizing with the refit
 
 def test_refit_sizing_uses_the_measured_phases():
-    fit = size_div23.load_fit(size_div23.FIT)
+    fit = stage_model.load_fit(stage_model.FIT)
     timing, _ = stage_fit.load(STAGE_FIT)
     wires = size_div23.load_wires()[0]
     result = size_div23.size(fit, timing, wires)
     period = result["solution"].values["period"]
-    paths = size_div23.period_paths(size_div23.Models(fit), wires, timing)
+    paths = size_div23.period_paths(stage_model.Models(fit), wires, timing)
     longest = max(path.shortest(result["continuous"]) for path in paths.values())
     assert period == pytest.approx(longest, rel=1e-6)
     assert paths["evaluate_q1_low"].share == timing.high and paths["precharge_b1"].share == timing.low

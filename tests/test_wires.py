@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gp import wires
+from gp import stage_model, wires
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -76,7 +76,7 @@ def test_command_writes_a_table_that_loads(tmp_path):
     run = subprocess.run([sys.executable, "-m", "gp.wires", str(KNOWN), "--out", str(out)], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert wires.load(out)["q1"] == pytest.approx(4.25 * FF)
+    assert stage_model.load_wire_table(out)["q1"] == pytest.approx(4.25 * FF)
     bad = write(tmp_path, KNOWN.read_text().replace("0.25fF", "0.25qF"))
     run = subprocess.run([sys.executable, "-m", "gp.wires", str(bad), "--out", str(tmp_path / "bad.json")],
                          cwd=ROOT, capture_output=True, text=True)
@@ -97,16 +97,20 @@ def test_garbled_table_fails(tmp_path, change):
     path = tmp_path / "w.json"
     path.write_text(json.dumps(document))
     with pytest.raises(wires.WireError):
-        wires.load(path)
+        stage_model.load_wire_table(path)
     with pytest.raises(wires.WireError):
-        wires.load(tmp_path / "absent.json")
+        stage_model.load_wire_table(tmp_path / "absent.json")
+    truncated = tmp_path / "truncated.json"
+    truncated.write_text(wires.TABLE.read_text()[:200])
+    with pytest.raises(wires.WireError):
+        stage_model.load_wire_table(truncated)
 
 
 def test_committed_table_holds_the_drawn_cores_figures():
     # the drawn core's extraction (fF per net, summed over its capacitor cards); the bare stacks'
     # inner nets carry almost no wire
     # the drawn core's wires: a few fF on each driven net, none on a bare stack's inner nodes
-    table = wires.load()
+    table = stage_model.load_wire_table()
     for net in ("q1", "a1", "q2", "mode", "qn1", "b1", "q23", "qa", "ck", "qk", "xm", "ym"):
         assert 1 * FF < table[net] < 30 * FF, net
     for net in ("m1", "se", "sx1", "sx2", "fy", "fm", "ak"):
