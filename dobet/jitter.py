@@ -1,20 +1,4 @@
-"""Clock jitter estimate: the buffer's noise referred to its input, over the input's slope.
-
-An estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient,
-so benches/jitter.sp runs .noise at the buffer's self-biased operating point and a separate
-noiseless transient for the clock's edges. The figure, jitter_fs_est, is the input-referred noise
-over the slope at the switching point, the VCO sine's zero crossing:
-    sigma_t = vn_in / (2 pi fin A),   vn_in = vn_ck / |H(fin)|
-with vn_ck the rms output noise at ck integrated by ngspice over the band and |H(fin)| the gain from
-the 50 ohm source's EMF to ck. Also printed, as a pessimistic bound: vn_ck over the slowest rising
-edge of ck at vdd/2 in the transient (jitter_ck_fs_est), and the same for falling edges; it takes
-the small-signal gain of the resting bias over the whole band, while the switching buffer has it
-only around each crossing. Also the noise at INV1's output, and Rf's part of the noise at ck, which
-with every other poly resistor's part must be positive.
-
-Figures: jitter_ck_fs_est, vn_ck_uv, slope_v_per_ps, jitter_fall_fs_est, slope_fall_v_per_ps,
-jitter_fs_est, gain_fin, vn_in_uv, vn_stage1_uv, vn_rf_ck_uv, ck_edges.
-"""
+"""Clock jitter estimate from a .noise run and a noiseless transient."""
 
 import argparse
 import math
@@ -32,6 +16,7 @@ MIN_EDGES = 8
 HYSTERESIS = 0.1
 # the buffer's poly resistors (dobet_buf): each must make noise at ck
 POLY_RESISTORS = ("xbuf.xrref", "xbuf.xrf", "xbuf.xrbp", "xbuf.xrb2", "xbuf.xrb3")
+# Rf: its part of the noise at ck is a figure of its own
 RF = "xbuf.xrf"
 # ngspice's total against the trapezoidal integral of the written spectrum: they agree to 0.1 %
 # at 50 points a decade, so a larger gap means the two files are not of one run
@@ -112,7 +97,8 @@ def edge_slopes(wave, vdd, settle):
 
 
 def gain_at(spectrum, fin):
-    """|H(fin)|, the source-to-output gain, as onoise/inoise interpolated on log frequency."""
+    """|H(fin)|, the gain from the 50 ohm source's EMF to ck, as onoise/inoise interpolated on log
+    frequency."""
     data = read_wave(spectrum, least_columns=3)
     if len(data) != 3:
         raise MeasureError(f"{spectrum}: expected frequency, onoise_spectrum, inoise_spectrum")
@@ -132,7 +118,12 @@ def integrated(freq, density):
 
 
 def estimate(folder):
-    """Figures of one jitter run from the files in folder."""
+    """Figures of one jitter run from the files in folder.
+
+    An estimate: ngspice has no periodic noise analysis and its devices make no noise in a
+    transient, so benches/jitter.sp runs .noise at the buffer's self-biased operating point and a
+    separate noiseless transient for the clock's edges.
+    """
     folder = Path(folder)
     ck_op, stage1_op, vdd, fin, vin_pp, settle = figures_from_log(folder / "run.log", LOG)
     positive("vdd_v", vdd)
@@ -144,8 +135,10 @@ def estimate(folder):
         raise MeasureError(f"ck at {ck_op} V at the operating point: the buffer is not self-biased "
                            f"off the rails of {vdd} V")
     totals = read_totals(folder / "noise_ck_totals.txt")
+    # vn_ck: the rms output noise at ck, integrated by ngspice over the band
     vn_ck = positive("onoise_total at ck", totals["onoise_total"])
     resistors = resistor_noise(totals)
+    # the noise at INV1's output
     vn_stage1 = positive("onoise_total at stage1",
                          read_totals(folder / "noise_stage1_totals.txt")["onoise_total"])
     if vn_stage1 == vn_ck:
@@ -157,8 +150,13 @@ def estimate(folder):
     rise, fall = edge_slopes(folder / "wave.dat", vdd, settle)
     if np.any(rise <= 0) or np.any(fall >= 0):
         raise MeasureError("an edge's slope has the wrong sign")
+    # jitter_ck_fs_est and jitter_fall_fs_est, a pessimistic bound: vn_ck over the slowest rising
+    # (falling) edge of ck at vdd/2; it takes the small-signal gain of the resting bias over the
+    # whole band, while the switching buffer has it only around each crossing
     slope = float(np.min(rise))
     slope_fall = float(np.min(-fall))
+    # jitter_fs_est: the input-referred noise over the input's slope at the switching point, the
+    # VCO sine's zero crossing: sigma_t = vn_in / (2 pi fin A), vn_in = vn_ck / |H(fin)|, A = vin_pp / 2
     slope_ss = gain * 2 * math.pi * fin * vin_pp / 2
     return {"jitter_ck_fs_est": 1e15 * vn_ck / slope, "vn_ck_uv": 1e6 * vn_ck,
             "slope_v_per_ps": 1e-12 * slope,

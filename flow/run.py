@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""The counters through OpenROAD-flow-scripts (sky130hd), then their final timing
-
-Runs the flow's Makefile ($FLOW_HOME) on flow/config.mk from a run folder
-($SIGNOFF_DIR/orfs under signoff, else build/flow), reads the routed design
-again in OpenROAD (flow/timing.tcl) at the slow and at the fast corner, and
-prints the figures as "name = number". Anything not read exits non-zero.
-"""
+"""The counters through OpenROAD-flow-scripts (sky130hd), then their final timing."""
 
 import math
 import os
@@ -156,6 +150,7 @@ def corner_figures(text):
 # ---------------------------------------------------------------- flow
 
 def run_folder():
+    """The run folder: $SIGNOFF_DIR/orfs under signoff, else build/flow."""
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs"
     return ROOT / "build" / "flow"
@@ -204,6 +199,9 @@ def run_timing(work, results, library, env, corner):
 
 
 def main():
+    """Runs the flow's Makefile ($FLOW_HOME) on flow/config.mk from the run folder, reads the routed
+    design again in OpenROAD (flow/timing.tcl) at the slow and at the fast corner, and prints the
+    figures as "name = number"."""
     home = flow_home()
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
     work = run_folder()
@@ -258,6 +256,7 @@ def summary(corners, violations):
 
 
 if __name__ == "__main__":
+    # anything not read exits non-zero
     try:
         main()
     except FlowError as error:

@@ -1,16 +1,4 @@
-"""Layout of dobet_core: input buffer and 8/9 prescaler, drawn with gdstk.
-
-    python3 layout/core.py [out.gds]      (default build/layout/dobet_core.gds)
-
-One row for the whole core: substrate taps and vss on met1 at the bottom, the nfets above them,
-a routing channel, the pfets and the n-well taps with vdd on met1 at the top. Every device is its
-own diffusion, its gate contact on the channel side, with a tied-off dummy at each end of a row.
-In the channel each net has a met2 track below the middle for its nfet terminals and one above
-for its pfet terminals; a met3 bridge joins the two, and met4 feeds join blocks at the middle of
-the channel. A block's MIMs and resistors sit at its left and reach the same tracks (met2 runs
-under a MIM's bottom plate). Each block lists its devices and the tracks of its nets at the top of
-its function, so a device is one more line there. Rules: sky130A's KLayout and Magic decks.
-"""
+"""Layout of dobet_core: input buffer and 8/9 prescaler, drawn with gdstk."""
 
 import math
 import sys
@@ -26,6 +14,7 @@ NSDM, PSDM, NPC, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (86, 20), (66, 13)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 METAL = {1: M1, 2: M2, 3: M3, 4: M4}
 
+# Dimensions in um, to the rules of sky130A's KLayout and Magic decks
 PITCH = 0.48        # contact column pitch at l = 0.15: licon 0.17, 2 x 0.08 to the gate, gate 0.15
 TRACK = 0.48        # met2 track pitch in the channel (0.28 wide, 0.2 apart)
 FEED = 0.8          # met4 feed pitch at the middle of the channel (0.4 wide)
@@ -270,7 +259,13 @@ def resistor(cell, x0, y0, length, segments, pitch=0.6):
 # ---------------------------------------------------------------- the row and its channel
 
 class Row:
-    """Vertical plan shared by every block: rails, device rows, channel tracks, feeds."""
+    """Vertical plan shared by every block: rails, device rows, channel tracks, feeds.
+
+    One row for the whole core: substrate taps and vss on met1 at the bottom, the nfets above them,
+    a routing channel, the pfets and the n-well taps with vdd on met1 at the top. In the channel
+    each net has a met2 track below the middle for its nfet terminals and one above for its pfet
+    terminals, joined by a met3 bridge; met4 feeds join blocks at the middle of the channel.
+    """
 
     def __init__(self, lower, upper, feeds):
         self.lower, self.upper, self.feeds = lower, upper, feeds
@@ -335,6 +330,8 @@ class Block:
         return ("n", lo) if lo is not None else ("p", up)
 
     def place(self, devices):
+        """Passives from the left, then each device (or series stack) on its own diffusion, its gate
+        contact on the channel side, with a tied-off dummy at each end of a row."""
         x = 0.0
         for name, kind, *rest in devices:
             if kind == "mim":
@@ -364,7 +361,9 @@ class Block:
                     self.device(name, kind, w, l, nf, drain, gate, source, bool(flip and flip[0]))
 
     def mim(self, x, w, l, top, bottom):
-        """A MIM at x: tab and bottom via2 on its left, top plate out on met4 to a via stack on its right."""
+        """A MIM at x: tab and bottom via2 on its left, top plate out on met4 to a via stack on its right.
+
+        The met2 tracks run under its bottom plate."""
         row, x_cap = self.row, x + 0.74
         y_cap = snap(row.y_mid - l / 2)
         self.cell.add(gdstk.Reference(mim(w, l), (x_cap, y_cap)))
@@ -535,9 +534,11 @@ class Block:
 
 
 # ---------------------------------------------------------------- blocks
+# Each block lists its devices and the tracks of its nets at the top of its function, so a device
+# is one more line there.
 
 def dobet_buf(row):
-    """Input MIMs, bias resistors, the pfet mirror, INV1 (split gates), INV2 and INV3 (replicas)."""
+    """Input MIMs, bias resistors, the pfet mirror, INV1 (split gates), INV2 (a replica) and INV3."""
     devices = [
         # name, type, sizes, nets (see Block)
         # left to right so that the fast nets (stage1, stage2) stay short: the bias resistors and
@@ -761,6 +762,7 @@ def dobet_core():
 
 
 def main():
+    """python3 layout/core.py [out.gds], by default build/layout/dobet_core.gds."""
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/dobet_core.gds")
     top = dobet_core()
     lib = gdstk.Library("dobet", unit=1e-6, precision=1e-9)

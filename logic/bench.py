@@ -1,19 +1,4 @@
-"""cocotb bench of dobet_counters against model/counters.py
-
-Run through `python3 -m logic.tb`, which sets DOBET_TB_N (the N of the sweep) and DOBET_TB_RESULT
-(where the counts go). The bench drives fp itself: n and rst_n change in the low phase, mc and tc
-are read at the end of the high phase, once in every fp cycle, and compared with the model.
-
-Parts, in order:
-- sweep: every N of the list in a fixed-seed order, each until two whole periods at it have
-  ended, then on into the next period by a random number of fp cycles, where the next N is set:
-  every change lands mid-count, at a different place.
-- change: N changed in the first, a middle and the last fp cycle of a period; the measured period
-  lengths must show the old N until the next reload and the new one from there.
-- reset: rst_n asserted mid-count (outputs must clear at once), held 0 to 3 fp edges, released,
-  in some cases with a new N; the first tc must come on the (2 + P)th fp edge after the release,
-  then whole periods follow.
-"""
+"""cocotb bench of dobet_counters against model/counters.py."""
 
 import json
 import os
@@ -34,6 +19,8 @@ RESETS = [71, 64, 511, 137, 30, 0]
 
 
 class Bench:
+    """Drives fp itself and compares mc and tc with the model once in every fp cycle."""
+
     def __init__(self, dut):
         self.dut = dut
         self.check = Checker(log=dut._log.warning)
@@ -46,7 +33,8 @@ class Bench:
         return level(self.dut.mc.value), level(self.dut.tc.value)
 
     async def cycle(self, n=None, rst_n=1):
-        """One fp cycle: set n and rst_n in the low phase, rising edge, read mc and tc before the fall."""
+        """One fp cycle: set n and rst_n in the low phase, rising edge, read mc and tc at the end of
+        the high phase, before the fall."""
         if n is not None:
             self.n = n
         self.dut.n.value = self.n
@@ -92,6 +80,9 @@ class Bench:
             await self.cycle(71, rst_n=0)
 
     async def sweep(self, ns):
+        """Every N of the list in a fixed-seed order, each until two whole periods at it have ended,
+        then on into the next period by a random number of fp cycles, where the next N is set:
+        every change lands mid-count, at a different place."""
         before = self.mark()
         rng = random.Random(SEED)
         order = list(ns)
@@ -113,6 +104,8 @@ class Bench:
         self.part("sweep", before)
 
     async def change(self):
+        """N changed in the first, a middle and the last fp cycle of a period; the measured period
+        lengths must show the old N until the next reload and the new one from there."""
         before = self.mark()
         for old, new in CHANGES:
             p = split(old)[0]
@@ -136,6 +129,9 @@ class Bench:
         self.part("change", before)
 
     async def reset(self):
+        """rst_n asserted mid-count (outputs must clear at once), held 0 to 3 fp edges, released,
+        in some cases with a new N; the first tc must come on the (2 + P)th fp edge after the
+        release, then whole periods follow."""
         before = self.mark()
         rng = random.Random(SEED + 1)
         for n in RESETS:
@@ -180,6 +176,7 @@ class Bench:
 @cocotb.test()
 async def counters(dut):
     """Every N of the sweep, N changes mid-count, resets mid-count, against the model"""
+    # logic/tb.py sets both: the N of the sweep, and where the counts go
     ns = parse_n(os.environ["DOBET_TB_N"])
     bench = Bench(dut)
     await bench.start()

@@ -1,10 +1,4 @@
-"""Scoring of the counters' outputs against the model, fp cycle by fp cycle
-
-The bench reads mc and tc once in every fp cycle; an unknown value (X or Z) is read as None.
-Each comparison is a check; a check that does not match is a failure. Apart from the model, the
-periods are measured from the outputs alone: a period runs from the cycle after one tc = 1 to the
-next tc = 1, and spans 8 input cycles for each fp cycle with mc = 0 and 9 for each with mc = 1.
-"""
+"""Scoring of the counters' outputs against the model, fp cycle by fp cycle."""
 
 from model.counters import Counters
 
@@ -16,7 +10,12 @@ def level(value):
 
 
 class PeriodMeter:
-    """Input cycles of each whole period, from (mc, tc) of successive fp cycles."""
+    """Input cycles of each whole period, from (mc, tc) of successive fp cycles.
+
+    Measured from the outputs alone, apart from the model: a period runs from the cycle after one
+    tc = 1 to the next tc = 1, and spans 8 input cycles for each fp cycle with mc = 0 and 9 for
+    each with mc = 1.
+    """
 
     def __init__(self):
         self.count = None   # input cycles of the period in progress; None until one starts
@@ -68,6 +67,7 @@ class Checker:
         self.shown = shown
 
     def check(self, what, expected, observed):
+        """One comparison; an observed value that does not match is a failure."""
         self.checks += 1
         if observed != expected:
             self.failures += 1

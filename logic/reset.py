@@ -1,14 +1,4 @@
-"""Reset test of the counters on Icarus (logic/reset_tb.sv); print unknown_outputs = K
-
-    python3 -B -m logic.reset
-
-The testbench starts with every input and register unknown, asserts rst_n while the clock and n
-are still unknown, runs the clock under reset, releases it, runs 300 fp cycles, changes N, resets
-again in mid-count and releases. It samples every output bit in the middle of every fp phase from
-the assertion on; K counts the samples that are X or Z, under reset and after release. Works in
-$SIGNOFF_DIR (default build/logic_reset); exits non-zero, printing no figure, if the compilation
-or the simulation fails or the testbench's closing line is missing.
-"""
+"""Reset test of the counters on Icarus (logic/reset_tb.sv); prints unknown_outputs = K."""
 
 import os
 import re
@@ -19,6 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "dobet_counters.sv", ROOT / "logic" / "reset_tb.sv"]
 TOP = "dobet_counters_reset_tb"
+# The testbench starts with every input and register unknown, asserts rst_n while the clock and n
+# are still unknown, runs the clock under reset, releases it, runs 300 fp cycles, changes N, resets
+# again in mid-count and releases. It samples every output bit in the middle of every fp phase from
+# the assertion on, and closes with this line: K is the sum of its two counts of samples that are
+# X or Z, under reset and after release.
 DONE = re.compile(r"^reset_tb: done: (\d+) samples of (\d+) outputs, (\d+) unknown under reset, "
                   r"(\d+) unknown after release$", re.M)
 
@@ -56,6 +51,8 @@ def run(folder):
 
 
 def main():
+    """python3 -B -m logic.reset; exits non-zero, printing no figure, if the compilation or the
+    simulation fails or the testbench's closing line is missing."""
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_reset")
     try:
         samples, outputs, held, after = run(folder)

@@ -1,11 +1,4 @@
-"""Build and run the counters' cocotb bench (logic/bench.py) on Icarus; print failures = K
-
-    python3 -B -m logic.tb [--n 0-511]
-
-Works in $SIGNOFF_DIR (default build/logic_tb): the compiled design, the simulator's log
-(sim.log), cocotb's results.xml and the bench's counts (counts.json). Exits non-zero, printing no
-figure, if the build or the simulation fails, the bench stops before its end, or no check ran.
-"""
+"""Build and run the counters' cocotb bench (logic/bench.py) on Icarus; prints failures = K."""
 
 import argparse
 import json
@@ -37,7 +30,10 @@ class BenchError(Exception):
 
 
 def run(folder, ns):
-    """Run the bench in folder on the N given as text ('0-511'); returns its counts."""
+    """Run the bench in folder on the N given as text ('0-511'); returns its counts.
+
+    folder holds the compiled design, the simulator's log (sim.log), cocotb's results.xml and the
+    bench's counts (counts.json)."""
     # cocotb's runner acts differently under pytest; this is a plain run whoever starts it
     os.environ.pop("PYTEST_CURRENT_TEST", None)
     from cocotb_tools.runner import get_results, get_runner
@@ -71,7 +67,10 @@ def run(folder, ns):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    """Exits non-zero, printing no figure, if the build or the simulation fails, the bench stops
+    before its end, or no check ran."""
+    parser = argparse.ArgumentParser(description="Build and run the counters' cocotb bench (logic/bench.py) "
+                                                 "on Icarus; prints failures = K.")
     parser.add_argument("--n", default="0-511", help="N of the sweep, e.g. 0-511 or 64,71,100-110 (default 0-511)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_tb")

@@ -1,24 +1,16 @@
-"""The counters' sequence, fp cycle by fp cycle (rtl/dobet_counters.sv, doc/counters.md)
-
-Pulse swallowing: N = 8P + S with P = n[8:3] and S = n[2:0]. A period lasts P fp cycles;
-mc = 1 on its first S of them (the prescaler divides by 9) and 0 on the other P - S (by 8);
-tc = 1 on its last. One period therefore spans
-
-    9 S + 8 (P - S) = 8 P + S = N input cycles,
-
-which holds while S <= P: for every N from 64 to 511 (P >= 8 > 7 >= S). N below 64 is
-defined as 64 (P = 8, S = 0). N is read only when a period starts: a change takes effect at
-the next reload. rst_n clears everything at once (mc = tc = 0); after its release the
-reset synchroniser holds the counters for two fp edges, and the third edge starts a period.
-"""
+"""The counters' sequence, fp cycle by fp cycle (rtl/dobet_counters.sv, doc/counters.md)."""
 
 from numbers import Integral
 
-N_MIN = 64           # the lowest N that pulse swallowing divides by as programmed
+# the lowest N that pulse swallowing divides by as programmed: from 64 to 511, P >= 8 > 7 >= S,
+# so S <= P
+N_MIN = 64
 N_BITS = 9
 N_MAX = 2 ** N_BITS - 1
 N_BELOW_MIN = 64     # what the counters divide by for any N below N_MIN
-SYNC_EDGES = 2       # fp edges after rst_n rises before the counters run
+# fp edges after rst_n rises for which the reset synchroniser holds the counters; the next edge
+# starts a period
+SYNC_EDGES = 2
 
 
 def _integer(value, name, low, high):
@@ -32,6 +24,8 @@ def _integer(value, name, low, high):
 def split(n):
     """(P, S) that the counters load for N = n: P fp cycles a period, S of them with mc = 1.
 
+    Pulse swallowing: N = 8P + S with P = n[8:3] and S = n[2:0].
+
     n is the 9-bit port value, 0 to 511; anything else (a wider or negative value, a float, a
     string) is a ValueError. N below 64 loads (8, 0), a period of 64 input cycles.
     """
@@ -42,7 +36,8 @@ def split(n):
 
 
 def modulus(n):
-    """Input cycles in one output period for N = n."""
+    """Input cycles in one output period for N = n: 9 S + 8 (P - S) = 8 P + S = N, which holds
+    while S <= P."""
     p, s = split(n)
     return 8 * p + s
 
@@ -56,7 +51,8 @@ def input_cycles(mcs):
 
 
 def period(n):
-    """(mc, tc) for each fp cycle of one period at N = n."""
+    """(mc, tc) for each fp cycle of one period at N = n: P fp cycles, mc = 1 on the first S of
+    them (the prescaler divides by 9) and 0 on the other P - S (by 8), tc = 1 on the last."""
     p, s = split(n)
     return [(int(k < s), int(k == p - 1)) for k in range(p)]
 
@@ -68,7 +64,7 @@ class Counters:
         self.assert_reset()
 
     def assert_reset(self):
-        """rst_n falls: outputs and counts clear at once, without an fp edge."""
+        """rst_n falls: outputs (mc = tc = 0) and counts clear at once, without an fp edge."""
         self.held = SYNC_EDGES   # fp edges left before the counters run
         self.n = None            # N of the period in progress, as programmed
         self.p = 0               # fp cycles in the period in progress
@@ -96,7 +92,8 @@ class Counters:
             self.held -= 1
         else:
             if self.k == self.p:
-                # the last period has ended (or none has begun since reset): load N
+                # the last period has ended (or none has begun since reset): load N. N is read
+                # only here, so a change takes effect at the next reload
                 self.n, self.p, self.s, self.k = n, p, s, 0
             self.k += 1
             self.mc = int(self.k <= self.s)

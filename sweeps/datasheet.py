@@ -1,19 +1,4 @@
-"""The datasheet's curves: recorded runs and the plots made from their values.csv
-
-    python3 -m sweeps.datasheet runs    (make datasheet-runs)  transistor sweeps into build/datasheet/
-    python3 -m sweeps.datasheet plots   (make plots)           doc/sensitivity.png, doc/current.png,
-                                                               doc/limits.png
-
-runs: the presc bench on the extracted core over input frequency and amplitude, mc = 0 and 1, at tt
-and ss_hot (where the small-signal gain from the input to the clock at 2.7 GHz is lowest: the
-jitter bench's gain_fin), and the top bench at N = 100 over input frequency at tt and ff_cold (the
-corner that draws the most current). plots: the least amplitude that divides by 8 and 9 against
-frequency (the sensitivity curve), the analog current against frequency, and fmax and fmin by
-corner from the whole sign-off run's spec/values.csv.
-signoff's values.csv holds only the points of rows, so the curves are read from the figures that
-`signoff sim` printed for each point (build/datasheet/NAME.log): a point whose run gave no figure
-(no division, or a source too small for the edge counter to judge: 100 mVpp) counts as failing.
-"""
+"""The datasheet's curves: recorded transistor runs and their plots."""
 
 import argparse
 import csv
@@ -24,7 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "datasheet"
+# tt, and ss_hot: where the small-signal gain from the input to the clock at 2.7 GHz is lowest
+# (the jitter bench's gain_fin)
 SENSITIVITY_CORNERS = ("tt", "ss_hot")
+# tt, and ff_cold: the corner that draws the most current
 CURRENT_CORNERS = ("tt", "ff_cold")
 SENSITIVITY_FIN = "5e8,1e9,1.6e9,2.2e9,2.7e9,3e9"
 SENSITIVITY_VPP = "0.1,0.15,0.2,0.25,0.3,0.4"
@@ -37,6 +25,9 @@ class DatasheetError(Exception):
 
 
 def runs(cores):
+    """The presc bench on the extracted core over input frequency and amplitude, mc = 0 and 1, and
+    the top bench at N = 100 over input frequency; what signoff sim prints goes to
+    build/datasheet/NAME.log."""
     jobs = []
     for corner in SENSITIVITY_CORNERS:
         jobs.append((f"sensitivity_{corner}", ["presc", "--corner", corner, "--at", f"fin={SENSITIVITY_FIN}",
@@ -82,7 +73,10 @@ POINT = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) (?P<params>[^:]*): (?P<rest
 
 
 def read_printed(path):
-    """{(corner, parameters): {figure: value}} from signoff sim's printed lines; {} for a run that gave none."""
+    """{(corner, parameters): {figure: value}} from signoff sim's printed lines; {} for a run that gave none.
+
+    signoff's values.csv holds only the points of rows, so the curves are read from the figures
+    that signoff sim printed for each point."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
@@ -116,6 +110,8 @@ def least_amplitude(points):
     for (corner, parameters), rows in points.items():
         p = dict(parameters)
         if {"fin", "vin_pp", "mc"} <= set(p):
+            # a point whose run gave no figure (no division, or a source too small for the edge
+            # counter to judge: 100 mVpp) counts as failing
             value = rows.get("err_cycles")
             table.setdefault(p["fin"], {}).setdefault(p["vin_pp"], []).append(value == 0)
     out = {}
@@ -146,6 +142,9 @@ def by_corner(points, row):
 
 
 def plots(values):
+    """The least amplitude that divides by 8 and 9 against frequency (the sensitivity curve), the
+    analog current against frequency, and fmax and fmin by corner from values, the whole sign-off
+    run's spec/values.csv."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -211,8 +210,11 @@ def plots(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=["runs", "plots"])
+    parser = argparse.ArgumentParser(description="The datasheet's curves: recorded transistor runs "
+                                                 "and their plots.")
+    parser.add_argument("what", choices=["runs", "plots"],
+                        help="runs (make datasheet-runs): transistor sweeps into build/datasheet/; "
+                             "plots (make plots): doc/sensitivity.png, doc/current.png, doc/limits.png")
     parser.add_argument("-j", dest="cores", type=int, default=4)
     parser.add_argument("--values", default=str(ROOT / "build" / "signoff" / "dobet" / "spec" / "values.csv"),
                         help="values.csv of the whole sign-off run (for fmax and fmin by corner)")

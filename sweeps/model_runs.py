@@ -1,13 +1,4 @@
-"""Recorded sweeps on the model: division against input frequency and supply, and every N
-
-    python3 -m sweeps.model_runs sweep    (make sweep)  -> doc/model_sweep.csv
-    python3 -m sweeps.model_runs all-n    (make all-n)  -> doc/model_all_n.csv
-
-Each corner's parameters come from a fresh run of the model bench's block benches on the extracted
-core (`signoff sim signoff/dobet.toml model --corner C --samples 0 --at search=0`, no transistor
-search); the sweep itself is the model's, so every row is a model figure. Rows where the divider
-fails are written like the others.
-"""
+"""Recorded sweeps on the model: division against input frequency and supply, and every N."""
 
 import argparse
 import csv
@@ -33,7 +24,8 @@ class SweepError(Exception):
 
 
 def parameters(corners, cores):
-    """{corner: Divider} from the model bench's block benches, run cores at a time."""
+    """{corner: Divider} from a fresh run of the model bench's block benches on the extracted core,
+    with no transistor search (search=0), run cores at a time."""
     runs, models = {}, {}
     pending = list(corners)
     while pending or runs:
@@ -111,13 +103,16 @@ def write(path, rows, command, note):
         writer = csv.DictWriter(out, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
+    # rows where the divider fails are written like the others
     failing = sum(any(key.startswith("divides") and not value for key, value in r.items()) for r in rows)
     print(f"sweep: wrote {path.relative_to(ROOT)} ({len(rows)} rows, {failing} with a failing point)")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=["sweep", "all-n"])
+    parser = argparse.ArgumentParser(description="Recorded sweeps on the model: division against input "
+                                                 "frequency and supply, and every N.")
+    parser.add_argument("what", choices=["sweep", "all-n"],
+                        help="sweep (make sweep): doc/model_sweep.csv; all-n (make all-n): doc/model_all_n.csv")
     parser.add_argument("-j", dest="cores", type=int, default=5, help="corners run at once")
     args = parser.parse_args(argv)
     try:

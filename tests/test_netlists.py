@@ -1,9 +1,4 @@
-"""Static checks of the blocks and benches that the sign-off of kind models does not make.
-
-Every block is transistors and the kit's passives, every MOSFET carries its junctions, no own
-subcircuit is multiplied with m=, and every bench leaves models, temperature and supply to the
-corner that signoff applies.
-"""
+"""Static checks of the blocks and benches that the sign-off of kind models does not make."""
 import re
 from pathlib import Path
 
@@ -38,6 +33,7 @@ def test_blocks_are_found():
 
 @pytest.mark.parametrize("path", BLOCKS, ids=lambda p: p.name)
 def test_block_is_transistors(path):
+    """Transistors and the kit's passives, kit cells or own blocks; no own block multiplied with m=."""
     for card in cards(path):
         word = card.split()[0].lower()
         if word.startswith("."):
@@ -65,6 +61,7 @@ def test_every_mosfet_has_junctions(path):
 
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_bench_leaves_the_corner_to_signoff(path):
+    """Models, temperature and supply are the corner's, which signoff applies."""
     text = "\n".join(cards(path)).lower()
     assert not re.search(r"^\.(lib|temp|option[s]?\s+temp)", text, re.M), "models and temperature are signoff's"
     assert not re.search(r"^\.param\s+.*\bvdd\s*=", text, re.M), "the supply is the corner's {vdd}"
