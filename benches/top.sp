@@ -5,9 +5,13 @@ Top bench: whole divider with the counters through d_cosim
 
 .param n=64 fin=2.5e9 vin_pp=0.4
 .param vddd=1.8
+* the counters take an N below 64 as 64, and so do the expected count and the run length; an N
+* above 511 does not fit the counters' nine bits and is refused in the control block
+.param n_run={max(n, 64)}
+.csparam n_asked={n}
 .param treset=10n
-.param tsettle={treset + 20n + 2*n/fin}
-.param tstop={tsettle + 9.5*n/fin}
+.param tsettle={treset + 20n + 2*n_run/fin}
+.param tstop={tsettle + 9.5*n_run/fin}
 
 * counters' own delay, clock pin to output port, from the kit Liberty
 * dfrtp_1 + buf_2 fitted against vddd by `python3 rtl/liberty_delays.py`
@@ -72,10 +76,14 @@ adrive [dtc dmc] [tc mc] driver
 * cap the step at 20 ps: 0.04/fin alone grows past the clock's edges at low frequency (80 ps at 500 MHz)
 .tran {0.02/fin} {tstop} 0 {min(0.04/fin, 20e-12)}
 
-.meas tran expect_cycles param='n'
+.meas tran expect_cycles param='n_run'
 .meas tran settle_s param='tsettle'
 
 .control
+if n_asked > 511
+  echo "top bench: error: n = $&n_asked is outside the divider's range, 64 to 511"
+  quit 1
+end
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
