@@ -1,12 +1,6 @@
 """Block benches of the model"""
 
-# One ngspice session drives dobet_core from the 50 ohm VCO port, as the presc bench does: an AC
-# run of the buffer (the clock's gain and DC level), transients with mc = 1 (both moduli in every
-# fp period) at two frequencies and two supplies for the stage delays, phase times and FFm's
-# delays, and one slow transient for the hold time. A second session starts the 2/3 stage inside
-# its decision phase for a1's fall through the mode stack (t_a). model.dobet turns the figures
-# into delays and limits.
-
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -20,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # transient points: two frequencies inside the band the delays are used in
 DELAY_FREQUENCIES = (1.0e9, 2.7e9)
-# the frequency at which the held phases are long enough to show leakage
-HOLD_FREQUENCY = 3.0e8
+# the hold run's frequency: the fmin search's floor (dobet/fmin.py), where the held phases are long
+# enough that a node's drift need not be carried far beyond what the run shows
+HOLD_FREQUENCY = 5.0e7
 # fp periods recorded after the settling window
 PERIODS = 6
 # input periods in an fp period with mc = 1
@@ -50,6 +45,13 @@ PROBES = {
     "q23": "v(xdut.xpresc.q23)",
     "qa": "v(xdut.xpresc.qa)",
     "fp": "v(fp)",
+    "ym": "v(xdut.xpresc.xdiv23.ym)",
+    "div2a_x": "v(xdut.xpresc.xdiv2a.x)",
+    "div2a_y": "v(xdut.xpresc.xdiv2a.y)",
+    "qan": "v(xdut.xpresc.qan)",
+    "div2b_x": "v(xdut.xpresc.xdiv2b.x)",
+    "div2b_y": "v(xdut.xpresc.xdiv2b.y)",
+    "fpn": "v(xdut.xpresc.fpn)",
 }
 
 # Dynamic E-TSPC transitions that must finish inside a clock phase:
@@ -72,8 +74,20 @@ PHASE_TRANSITIONS = (
 
 # a drift smaller than this across a window is the solver's noise, not leakage
 DRIFT_FLOOR_V = 0.5e-3
-# nodes whose hold is judged, with the clock whose phases they are held for
-HELD_NODES = (("q1", "ck"), ("b1", "ck"), ("a1", "ck"), ("q2", "ck"), ("b2", "ck"), ("a2", "ck"))
+# dynamic nodes whose hold is judged, each with the clock whose phases it is held through: the 2/3
+# stage's on ck (half an input period), FFm's on qk and DIV2a's on q23 (one or two), DIV2b's on qa
+# (two or three); qan and fpn are the /2 stages' stored states
+HELD_NODES = (("q1", "ck"), ("b1", "ck"), ("a1", "ck"), ("q2", "ck"), ("b2", "ck"), ("a2", "ck"),
+              ("xm", "qk"), ("ym", "qk"), ("mode", "qk"),
+              ("div2a_x", "q23"), ("div2a_y", "q23"), ("qan", "q23"),
+              ("div2b_x", "qa"), ("div2b_y", "qa"), ("fpn", "qa"))
+# a held node loses its level once it has drifted this share of the supply from its rail. Set from
+# the extracted core at ff_hot, where DIV2b's x, held through qa's three-period phase with mc = 1,
+# binds: at a quarter the model read 61.1 MHz against the transistors' 47.5 to 50 MHz, at 30 %
+# 51.0 MHz (doc/failures.md, "The model's fmin")
+HOLD_SHARE = 0.3
+# samples beyond a rail by more than this share of the supply are coupling, not leakage
+RAIL_MARGIN = 0.01
 
 
 class CharacteriseError(Exception):
@@ -124,7 +138,12 @@ def circuit(title, header, netlist, vdd, include_retime, source):
 
 
 def deck(header, netlist, vdd, include_retime=True):
-    """The block benches as one ngspice deck; vdd is the corner's supply."""
+    """The block benches as one ngspice deck; vdd is the corner's supply.
+
+    It drives dobet_core from the 50 ohm VCO port, as the presc bench does: an AC run of the buffer
+    (the clock's gain and DC level), transients with mc = 1 (both moduli in every fp period) at two
+    frequencies and two supplies for the stage delays, phase times and FFm's delays, and one slow
+    transient for the hold time. model.dobet turns the figures into delays and limits."""
     probes = " ".join(PROBES.values())
     # AC 1 on the source for the gain run
     lines = circuit("* model block benches: dobet_core from the 50 ohm VCO port", header, netlist, vdd, include_retime,
@@ -175,7 +194,8 @@ STACK_STEP_S = 1e-12
 
 
 def stack_deck(header, netlist, vdd, include_retime=True):
-    """The mode stack bench at vdd and the second supply, one deck."""
+    """The mode stack bench at vdd and the second supply, one deck: the 2/3 stage starts inside its
+    decision phase, for a1's fall through the mode stack (t_a)."""
     probes = " ".join(PROBES[name] for name in STACK_PROBES)
     lines = circuit("* model block bench: a1's fall through the mode stack from its precharged level", header, netlist,
                     vdd, include_retime, "vsrc src 0 dc 0")
@@ -403,28 +423,40 @@ def stack_fall(path, vdd):
 
 
 def hold_times(time, waves, vdd, fin):
-    """Time each held dynamic node takes to lose a quarter of the supply, from the fastest drift seen
-    in the middle of clock phases while the node sits within a quarter supply of a rail (seconds;
-    infinity where no node drifts toward the middle)."""
-    rise, fall = clock_edges(time, waves, vdd)
-    edges = np.sort(np.concatenate([rise, fall]))
-    worst_rate = 0.0
-    for node, _clock in HELD_NODES:
+    """The longest input period (seconds) through which every held node stays within HOLD_SHARE of
+    the supply from its rail; infinity where none drifts away from its rail.
+
+    For each node and each phase of its clock in the hold run at fin: v0 and v1 are the medians of
+    the first and last quarter of the phase's middle 60 %, from the samples within RAIL_MARGIN of
+    the rails (a node coupled past a rail relaxes back to it, which is not leakage). A node that
+    starts within HOLD_SHARE of a rail and drifts away from it has, at the phase's end, the
+    excursion e from that rail (v1 carried on at the slope from v0 to v1); the excursion grows with
+    the phase's length, so the phase reaches HOLD_SHARE at the input period
+    HOLD_SHARE * vdd / (fin * e)."""
+    worst = 0.0
+    for node, clock in HELD_NODES:
+        edges = np.sort(np.concatenate([crossings(time, waves[clock], vdd / 2, "rise"),
+                                        crossings(time, waves[clock], vdd / 2, "fall")]))
+        if len(edges) < 3:
+            raise CharacteriseError(f"{clock} has fewer than three edges in the hold run")
         signal = waves[node]
+        inside = (signal >= -RAIL_MARGIN * vdd) & (signal <= (1 + RAIL_MARGIN) * vdd)
         for start, stop in zip(edges[:-1], edges[1:]):
-            left, right = start + 0.2 * (stop - start), stop - 0.2 * (stop - start)
-            window = (time >= left) & (time <= right)
-            if window.sum() < 5:
+            window = inside & (time >= start + 0.2 * (stop - start)) & (time <= stop - 0.2 * (stop - start))
+            if window.sum() < 8:
                 continue
-            level = signal[window]
-            slope = np.polyfit(time[window], level, 1)[0]
-            if abs(slope) * (right - left) < DRIFT_FLOOR_V:
+            level, at = signal[window], time[window]
+            quarter = len(level) // 4
+            v0, v1 = np.median(level[:quarter]), np.median(level[-quarter:])
+            t0, t1 = np.median(at[:quarter]), np.median(at[-quarter:])
+            if abs(v1 - v0) < DRIFT_FLOOR_V:
                 continue
-            if np.all(level > 0.75 * vdd) and slope < 0:
-                worst_rate = max(worst_rate, -slope)
-            elif np.all(level < 0.25 * vdd) and slope > 0:
-                worst_rate = max(worst_rate, slope)
-    return float("inf") if worst_rate == 0 else 0.25 * vdd / worst_rate
+            end = v1 + (v1 - v0) / (t1 - t0) * (stop - t1)
+            if v0 > (1 - HOLD_SHARE) * vdd and v1 < v0:
+                worst = max(worst, vdd - end)
+            elif v0 < HOLD_SHARE * vdd and v1 > v0:
+                worst = max(worst, end)
+    return math.inf if worst == 0 else HOLD_SHARE * vdd / (fin * worst)
 
 
 def read_ac(path):
@@ -461,7 +493,7 @@ def collect(folder, log, vdd):
                 continue
             time, waves = read_tran(folder / f"{name}.dat", settle, supply)
             if name.startswith("hold"):
-                point["hold_s"] = hold_times(time, waves, supply, fin)
+                point["hold_period_s"] = hold_times(time, waves, supply, fin)
                 continue
             check_division(time, waves, supply, fin)
             point["delays"][f"{fin:.6g}"] = stage_delays(time, waves, supply, fin)

@@ -1,14 +1,6 @@
 """Dobet's timing model"""
 
-# The divider works while each of its blocks does, at one corner:
-#     fmax = min(f_buffer, f_loop, f_modulus),  fmin = max(f_highpass, f_hold)
-# f_buffer, f_highpass: the buffer's clock reaches both rails within CLOCK_MARGIN_V,
-#   vin_pp / 2 * |H(f)| = max(V_ck - 0.1, vdd - 0.1 - V_ck), on either side of the gain's peak.
-# f_loop: each E-TSPC node of the 2/3 stage settles inside its clock phase, min(share / t), with t
-#   the median time to within 30 % of the supply from its rail (model.characterise.LOOP_SETTLE).
-# f_modulus: the /2 stages' rates and FFm's two timing conditions (above Divider.modulus_limits).
-# f_hold: a held node keeps its level for half an input period, 0.5 / t_hold.
-# Stage delays are t(f) = a + b / f at a supply, log-linear between the two supplies fitted.
+# The equations, with the names used here: doc/datasheet.md, "The model".
 
 import math
 from dataclasses import dataclass, field
@@ -26,8 +18,6 @@ LOOP_SETTLE = 0.3
 PHASE_SHARES = ("high", "low", "period")
 # FFm's timing figures, named as in Divider.modulus_limits (model.characterise measures them)
 MODULUS_DELAYS = ("t_ck_qk", "t_ck_qk_fall", "t_qk_mode_rise", "t_qk_mode_fall", "t_a", "t_ck_q23", "t_q23_qa", "t_xm")
-# the longest held phase of a 2/3 stage node, in input periods
-HELD_PHASE = 0.5
 
 
 class ModelError(ValueError):
@@ -47,7 +37,7 @@ class Supply:
     phases: dict            # {transition: (seconds, "high" | "low" | "period")}, to a quarter supply
     phases_loop: dict       # as phases, to the loop limit's settling level
     modulus: dict           # {name in MODULUS_DELAYS: seconds}, at the top delay frequency
-    hold_s: float = math.inf
+    hold_period_s: float = math.inf     # the longest input period through which the held nodes keep their level
 
     def check(self):
         if not 1.0 < self.vdd < 2.5:
@@ -73,8 +63,8 @@ class Supply:
             raise ModelError(f"modulus delays missing or garbled: {', '.join(MODULUS_DELAYS)} expected")
         if any(not (t > 0) or not math.isfinite(t) for t in self.modulus.values()):
             raise ModelError("modulus delays not positive and finite")
-        if not self.hold_s > 0:
-            raise ModelError("hold time not positive")
+        if not self.hold_period_s > 0:
+            raise ModelError("hold period not positive")
 
 
 def log_interpolate(x, xs, ys):
@@ -134,7 +124,7 @@ class Divider:
                     phases={k: (float(v[0]), v[1]) for k, v in p["phases"].items()},
                     phases_loop={k: (float(v[0]), v[1]) for k, v in p["phases_loop"].items()},
                     modulus={name: float(t) for name, t in p["modulus"].items()},
-                    hold_s=float(p.get("hold_s", math.inf))))
+                    hold_period_s=float(p.get("hold_period_s", math.inf))))
         except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
             raise ModelError(f"parameters garbled: {error!r}") from error
         return cls(corner, supplies)
@@ -251,11 +241,12 @@ class Divider:
         return min(parts, key=parts.get)
 
     def hold_limit(self, vdd):
-        """Lowest frequency at which the held nodes keep their level (Hz; 0 where none drifts)."""
+        """f_hold = 1 / hold_period_s: the lowest frequency at which the held nodes keep their level
+        (Hz; 0 where none drifts)."""
         def figure(supply):
-            return HELD_PHASE / supply.hold_s if math.isfinite(supply.hold_s) else 0.0
+            return 1 / supply.hold_period_s if math.isfinite(supply.hold_period_s) else 0.0
         self._check_vdd(vdd)
-        held = [s for s in self.supplies if math.isfinite(s.hold_s)]
+        held = [s for s in self.supplies if math.isfinite(s.hold_period_s)]
         if not held:
             return 0.0
         if len(held) == 1:

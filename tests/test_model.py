@@ -18,7 +18,7 @@ MODULUS = {"t_ck_qk": 150, "t_ck_qk_fall": 160, "t_qk_mode_rise": 100, "t_qk_mod
            "t_q23_qa": 150, "t_xm": 80}
 
 
-def point(vdd=1.8, scale=1.0, hold_s=math.inf):
+def point(vdd=1.8, scale=1.0, hold_period_s=math.inf):
     """Block-bench figures with round numbers; scale multiplies every time."""
     frequency = list(np.logspace(2, 10.5, 86))
     # one pole at 100 kHz on the input side (coupling), two at 1 GHz above, 1000 in mid-band
@@ -32,7 +32,7 @@ def point(vdd=1.8, scale=1.0, hold_s=math.inf):
                        "a1_fall": (150 * PS * scale, "period")},
             "phases_loop": {"q1_fall": (100 * PS * scale, "high"), "a1_rise": (80 * PS * scale, "low"),
                             "a1_fall": (150 * PS * scale, "period")},
-            "modulus": {name: t * PS * scale for name, t in MODULUS.items()}, "hold_s": hold_s}
+            "modulus": {name: t * PS * scale for name, t in MODULUS.items()}, "hold_period_s": hold_period_s}
 
 
 def divider(**kwargs):
@@ -128,8 +128,8 @@ def test_factor_of_two_in_a_delay_moves_fmax():
 
 
 def test_known_fmin_from_hold():
-    # a quarter supply lost in 1 ns: the half-period phase must be shorter, fin >= 0.5 / 1 ns
-    assert divider(hold_s=1e-9).fmin(1.8) == (pytest.approx(0.5 * GHZ), "hold")
+    # the held nodes keep their level through input periods up to 2 ns: fin >= 0.5 GHz
+    assert divider(hold_period_s=2e-9).fmin(1.8) == (pytest.approx(0.5 * GHZ), "hold")
 
 
 def test_fmin_from_highpass_without_droop():
@@ -175,7 +175,7 @@ def test_out_of_range_inputs_fail():
 
 
 def test_divides_inside_the_limits_only():
-    model = divider(hold_s=1e-9)
+    model = divider(hold_period_s=2e-9)
     assert model.divides(71, 2.7e9, 1.8)
     assert not model.divides(71, 6.0e9, 1.8)
     assert not model.divides(71, 0.3e9, 1.8)
@@ -412,17 +412,61 @@ def test_clock_dc_counts_operating_points():
         characterise.clock_dc(log, 3)
 
 
-def test_hold_time_of_a_drifting_node():
-    time = np.arange(0, 20e-9, 1e-12)
-    ck = square(time, 2e-9)
-    # a node held high that loses 0.1 V each ns, recharged at each clock edge
-    held = 1.8 - 0.1e9 * np.mod(time, 1e-9)
-    waves = {name: np.full_like(time, 1.8) for name, _ in characterise.HELD_NODES}
-    waves["ck"], waves["q1"] = ck, held
-    hold = characterise.hold_times(time, waves, 1.8, 0.5e9)
-    assert hold == pytest.approx(0.45 / 0.1e9, rel=0.02)
-    waves["q1"] = np.full_like(time, 1.8)
-    assert characterise.hold_times(time, waves, 1.8, 0.5e9) == math.inf
+def held_waves(time, clock, drifting, vdd=1.8):
+    """Every held node and clock steady at vdd, then the clock given and one node replaced."""
+    waves = {name: np.full_like(time, vdd) for pair in characterise.HELD_NODES for name in pair}
+    waves["ck"] = waves["qk"] = waves["q23"] = waves["qa"] = clock
+    waves.update(drifting)
+    return waves
+
+
+def test_hold_period_of_a_drifting_node():
+    time = np.arange(0, 200e-9, 20e-12)
+    fin = 50e6
+    ck = square(time, 1 / fin)
+    # q1 held high through each 10 ns phase loses 10 mV each ns: 0.1 V at the phase's end; 30 % of
+    # 1.8 V (0.54 V) is reached in phases 5.4 times as long, at periods of 108 ns
+    assert characterise.HOLD_SHARE == 0.3
+    drift = 1.8 - 0.01e9 * np.mod(time, 0.5 / fin)
+    hold = characterise.hold_times(time, held_waves(time, ck, {"q1": drift}), 1.8, fin)
+    assert hold == pytest.approx(108e-9, rel=0.02)
+    # twice the drift halves the period; a node held low that rises does the same
+    assert characterise.hold_times(time, held_waves(time, ck, {"q1": 1.8 - 2 * (1.8 - drift)}), 1.8, fin) == \
+        pytest.approx(54e-9, rel=0.02)
+    assert characterise.hold_times(time, held_waves(time, ck, {"a2": 1.8 - drift}), 1.8, fin) == \
+        pytest.approx(108e-9, rel=0.02)
+    assert characterise.hold_times(time, held_waves(time, ck, {}), 1.8, fin) == math.inf
+
+
+def test_hold_takes_the_worst_node_and_its_own_clock():
+    time = np.arange(0, 400e-9, 20e-12)
+    fin = 50e6
+    ck, qa = square(time, 1 / fin), square(time, 4 / fin)
+    # fpn, held through qa's 40 ns phases, rises 5 mV/ns: 0.2 V at a phase's end, the worse of the
+    # two against q1's 0.1 V in ck's 10 ns phases
+    slow = 0.005e9 * np.mod(time, 2 / fin)
+    fast = 1.8 - 0.01e9 * np.mod(time, 0.5 / fin)
+    waves = held_waves(time, ck, {"q1": fast, "fpn": slow})
+    waves["qa"] = qa
+    assert characterise.hold_times(time, waves, 1.8, fin) == pytest.approx(54e-9, rel=0.02)
+    waves["fpn"] = 0.5 * slow
+    assert characterise.hold_times(time, waves, 1.8, fin) == pytest.approx(108e-9, rel=0.02)
+
+
+def test_a_node_coupled_past_its_rail_is_not_leaking():
+    time = np.arange(0, 200e-9, 20e-12)
+    fin = 50e6
+    ck = square(time, 1 / fin)
+    # q2 pushed 0.3 V above vdd relaxes toward it: no sample of it lies inside the rails
+    relax = 1.8 + 0.3 * np.exp(-np.mod(time, 0.5 / fin) / 5e-9) + 0.05
+    assert characterise.hold_times(time, held_waves(time, ck, {"q2": relax}), 1.8, fin) == math.inf
+
+
+def test_hold_needs_its_clocks():
+    time = np.arange(0, 200e-9, 20e-12)
+    waves = held_waves(time, np.full_like(time, 1.8), {})
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.hold_times(time, waves, 1.8, 50e6)
 
 
 # ---- the recorded sweeps on the model
@@ -430,7 +474,7 @@ def test_hold_time_of_a_drifting_node():
 
 def test_sweep_rows_follow_the_limits():
     from sweeps import model_runs
-    model = Divider.from_points("tt", [point(vdd=1.8, hold_s=1e-9), point(vdd=1.62, scale=2.0, hold_s=1e-9)])
+    model = Divider.from_points("tt", [point(vdd=1.8, hold_period_s=2e-9), point(vdd=1.62, scale=2.0, hold_period_s=2e-9)])
     rows = model_runs.sweep_rows({"tt": model})
     assert len(rows) == model_runs.SUPPLY_POINTS * len(set(model_runs.FREQUENCIES_GHZ))
     for row in rows:
