@@ -4,10 +4,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # one ngspice run a core
 JOBS ?= $(shell nproc)
+MISMATCH_JOBS ?= 6
 
-.PHONY: all setup rtl layout picture test unit signoff mc-window crossings sweep all-n datasheet-runs plots clean
+.PHONY: all setup rtl layout picture test unit signoff mc-window fmin-low crossings scan mismatch-300mv sweep all-n datasheet-runs plots clean
 
-all: setup rtl
+all: setup rtl layout
 
 # install the Python packages the scripts import
 setup:
@@ -40,9 +41,19 @@ unit: rtl
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
-# recorded sweeps, outside CI: results in doc/mc_window.md and doc/crossings.md
-mc-window crossings: rtl layout
+# recorded sweeps, outside CI: results in doc/mc_window.md, doc/fmin_low.md and doc/crossings.md
+mc-window fmin-low crossings: rtl layout
 	$(PYTHON) -m sweeps.record $@
+
+# recorded scan outside CI: the presc bench on the extracted core from 0.15 GHz in 3 % steps to the
+# first failure above 2.7 GHz, mc = 0 and 1, every corner; results in doc/scan.md and doc/scan.csv
+scan: rtl layout
+	$(PYTHON) -m sweeps.scan
+
+# recorded mismatch samples outside CI: 20 at ss_hot and ss_cold, 2.5 and 2.7 GHz, mc = 1, 300 mVpp;
+# results in doc/mismatch_300mv.md
+mismatch-300mv: rtl layout
+	$(PYTHON) -m sweeps.mismatch -j $(MISMATCH_JOBS)
 
 # recorded runs on the model, outside CI: results in doc/model_sweep.csv and doc/model_all_n.csv
 sweep: rtl layout

@@ -29,6 +29,10 @@ SWEEPS = {
         ("fp-to-mc delay at 2.7 GHz, N = 71, ff_cold", MAIN, "top", "ff_cold",
          {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", "mc_delay": MC_DELAYS}),
     ],
+    "fmin-low": [
+        ("presc below the fmin search's 50 MHz floor at ff_hot, 400 mVpp", MAIN, "presc", "ff_hot",
+         {"fin": "4e7,4.25e7,4.5e7,4.75e7,5e7,5.25e7", "mc": "0,1", "vin_pp": "0.4"}),
+    ],
     "crossings": [
         ("buffer: clock at the 2/3 stage, 300 mVpp", CROSSINGS, "clock", EVERY_CROSSING,
          {"fin": "2.7e9,3e8", "vin_pp": "0.3"}),
@@ -83,6 +87,16 @@ def window(points, centre):
     return points[start][0], points[stop][0], below, above
 
 
+def passing_from(points):
+    """The lowest swept value from which every higher point passes (figure 0), or None if the highest fails."""
+    lowest = None
+    for value, figure in sorted(points, reverse=True):
+        if figure != 0:
+            break
+        lowest = value
+    return lowest
+
+
 def command(config, bench, corners, at, out, cores):
     """The signoff sim call of one case."""
     words = ["signoff", "sim", config, bench, "--corner", corners, "--samples", "0", "-j", str(cores)]
@@ -128,9 +142,22 @@ def main(argv=None):
                 lines += [f"Division holds for mc_delay from {low * 1e9:.3g} to {high * 1e9:.3g} ns around the "
                           f"bench's {centre * 1e9:.3g} ns; it breaks at "
                           f"{'no swept value below' if below is None else f'{below * 1e9:.3g} ns'} and at "
-                          f"{'no swept value above' if above is None else f'{above * 1e9:.3g} ns'}.", ""]
+                          f"{'no swept value above' if above is None else f'{above * 1e9:.3g} ns'}. "
+                          f"Slack of the path from fp through the counters and the interface buf_2 to FFm's "
+                          f"input: at least {(high - centre) * 1e9:.3g} ns"
+                          f"{'' if above is None else f' and less than {(above - centre) * 1e9:.3g} ns'} "
+                          f"(the mc delay may grow that much over the bench's); its early side: at least "
+                          f"{(centre - low) * 1e9:.3g} ns.", ""]
             except ValueError as error:
                 lines += [f"No window: {error}.", ""]
+        if bench == "presc" and name == "fmin-low":
+            for mc in at["mc"].split(","):
+                mine = [line for line in runs if re.search(rf"\bmc={float(mc)}\b", line)]
+                points = sweep_points(mine, "fin")
+                lowest = passing_from(points)
+                failing = [value for value, figure in points if figure != 0]
+                lines += [f"mc = {mc}: divides from {'no swept point' if lowest is None else f'{lowest / 1e6:.4g} MHz'} "
+                          f"up; failing points: {', '.join(f'{value / 1e6:.4g} MHz' for value in failing) or 'none'}.", ""]
     target = ROOT / "doc" / f"{name.replace('-', '_')}.md"
     target.write_text("\n".join(lines))
     print(f"record: wrote {target.relative_to(ROOT)}")

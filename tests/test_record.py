@@ -44,3 +44,12 @@ def test_no_window_where_the_bench_value_fails_or_is_missing():
 def test_a_line_without_the_swept_name_fails():
     with pytest.raises(SystemExit):
         record.sweep_points(["top tt n=71.0: err_cycles=0"], "mc_delay")
+
+
+def test_passing_from_the_top_down():
+    points = [(40e6, 4.0), (45e6, 0.0), (47.5e6, 4.0), (50e6, 0.0), (52.5e6, 0.0)]
+    # a pass at 45 MHz below a failure does not count
+    assert record.passing_from(points) == 50e6
+    assert record.passing_from(list(reversed(points))) == 50e6
+    assert record.passing_from([(50e6, None), (40e6, 0.0)]) is None
+    assert record.passing_from([(50e6, 0.0), (40e6, 0.0)]) == 40e6
