@@ -27,12 +27,12 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        tc come straight from flip-flops, and the top bench delays fp to mc and tc by the
        counters' own delay at the corner's supply (kit Liberty sums).
      - rows function_typical and function, project row function_2g7 (N = 71 at 2.7 GHz, every
-       corner). Run: ``make mc-window`` (``doc/mc_window.md``, extracted core) swept the
-       fp-to-mc delay from 0.1 to 4 ns at 2.7 GHz, N = 71. At ss_cold division held from 0.1 to
-       1.45 ns, broke from 1.6 to 2.2 ns (70 or 73 cycles) and held again from 2.35 ns, so the
-       bench's 1.03 ns lies 0.42 ns below the late edge; no early edge was found. At ff_cold
-       (bench 0.32 ns) it held over the whole sweep. That sweep ran before the retiming
-       flip-flop FFm (B9); its rerun with FFm comes with the recorded scans (``signoff/pending``).
+       corner). Run: ``make mc-window`` (``doc/mc_window.md``, extracted core with FFm,
+       2026-12-25) swept the fp-to-mc delay from 0.1 to 4 ns at 2.7 GHz, N = 71. At ss_cold
+       division held from 0.1 to 1.45 ns and broke from 1.6 to 2.05 ns (70 cycles), so the
+       bench's 1.03 ns lies at least 0.42 ns below the late edge; at ff_cold (bench 0.32 ns) it
+       held from 0.1 to 2.2 ns and broke from 2.35 to 2.65 ns, 1.88 ns of slack. No early edge
+       was found at either corner.
    * - R2
      - Kit cells at ss and 1.60 V are 1.5 to 2 times slower than at tt. A 2/3 stage sized for
        4.5 GHz at tt reaches only 2.2 to 2.9 GHz at ss.
@@ -197,8 +197,12 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        decision, at least 100 ps; 252 ps at ss_cold) and ffm_setup (xm settled at least 10 % of T
        before FFm's clock; 16.7 % at ss_cold), bench ``modulus`` (``dobet/modulus.py`` with its
        tests), 2.7 GHz, mc = 1, every corner; project row prescaler_between (0.75, 1.3, 1.9, 2.35,
-       2.45 and 2.6 GHz, mc = 1, every corner), extracted core. The recorded 3 % scan from
-       0.15 GHz comes with the recorded runs (``signoff/pending``).
+       2.45 and 2.6 GHz, mc = 1, every corner), extracted core. Run: ``make scan``
+       (``doc/scan.md``, ``doc/scan.csv``, extracted core, 2026-12-25): the presc bench from
+       0.15 GHz in steps of at most 3 % to the first failure above 2.7 GHz, mc = 0 and 1, at the
+       five corners, 105 to 123 points each; no point fails below the first failure, which comes
+       at 4.084 GHz at tt, 2.950 GHz at ss_hot, 2.950 GHz (mc = 1) and 3.224 GHz (mc = 0) at
+       ss_cold, 4.597 and 4.734 GHz at ff_hot, 5.329 and 5.489 GHz at ff_cold.
    * - B10
      - The transistor fmax bisected between the model's own figure less and plus 10 %: 4.146 GHz
        at tt, above a failing band at 3.4 to 3.6 GHz.
@@ -209,7 +213,10 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        node as settled within 30 % of the supply.
      - row model_fmax on the stepped figure; ``tests/test_model.py`` (a failing band below the
        top returns its lower edge, a failure at 2.7 GHz the step-down figure, a scan that never
-       fails or never passes fails at its ends).
+       fails or never passes fails at its ends). The recorded 3 % scan (``make scan``) finds no
+       band: its highest passing points (3.965, 2.864, 2.864, 4.463 and 5.173 GHz at tt, ss_hot,
+       ss_cold, ff_hot and ff_cold, the lower of mc = 0 and 1) lie within one 3 % step of the
+       model bench's stepped figures.
    * - B11
      - fmin at ff_hot (226.6 MHz) was read as FF2's hold race at a 190 ps clock edge.
      - serious
@@ -217,7 +224,12 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        capped at 20 ps the fmin search finds no failure down to its 50 MHz floor. The clock
        bench prints the clock's 20-80 % edges at 100 and 300 MHz.
      - row fmin (50 MHz at ff_hot, the search's floor); stretch rows clock_rise_time and
-       clock_fall_time (at most 92.6 ps at ff_hot, 100 MHz, extracted core).
+       clock_fall_time (at most 92.6 ps at ff_hot, 100 MHz, extracted core). Run: ``make
+       fmin-low`` (``doc/fmin_low.md``, extracted core): below the floor the prescaler divides
+       by 8 down to 40 MHz and by 9 down to 50 MHz, failing at 47.5 MHz and below, where DIV2b's
+       nodes, held through qa's phase of three input periods, drift away (``doc/failures.md``,
+       "The model's fmin"). The model's fmin now judges those nodes: 51.0 MHz at ff_hot (row
+       fmin_model, printed) beside the transistors' 47.5 to 50 MHz.
    * - B12
      - The presc bench's step of 0.04 / fin (267 ps at 150 MHz) was longer than the clock's edge.
      - minor
@@ -236,7 +248,10 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        20 at ss_cold still divides wrongly.
      - project row prescaler_2g7_mismatch (20 samples at ss_hot and ss_cold, 2.7 GHz, mc = 0 and
        1: 79 of 80 runs divide, listed in ``signoff/pending``); stretch row fmax_transistors; the
-       2.97 GHz target stands in ``signoff/pending``.
+       2.97 GHz target stands in ``signoff/pending``. Run: ``make mismatch-300mv``
+       (``doc/mismatch_300mv.md``): at 300 mVpp, mc = 1, every one of 20 samples divides at
+       ss_hot (2.5 and 2.7 GHz) and at ss_cold, 2.5 GHz; at ss_cold, 2.7 GHz six fail, so the
+       datasheet gives 400 mVpp above 2.5 GHz.
    * - M1
      - FFm's clock-to-output of 150 ps was assumed; a TSPC stage like DIV2a takes 351 ps into its
        load, which puts mode near 610 ps at 2.7 GHz.
@@ -251,19 +266,22 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - serious
      - 10 % steps, then 2 % inside the last passing one (4 to 12 runs a corner); the full 2 %
        scan is a recorded run.
-     - bench ``model`` (``fmax_steps`` printed); the recorded scan comes with the recorded runs
-       (``signoff/pending``).
+     - bench ``model`` (``fmax_steps`` printed); the recorded scan: ``make scan``
+       (``doc/scan.md``).
    * - M3
      - The mc timing budget left out the interface buf_2, the decode and FFm's setup.
      - minor
      - the whole path to FFm's input, from the mc-window sweep rerun with FFm.
-     - comes with the recorded runs (``make mc-window``, ``signoff/pending``); rows function and
-       function_2g7 at every corner meanwhile.
+     - Run: ``make mc-window`` (``doc/mc_window.md``, extracted core with FFm): the counters'
+       clock-to-mc delay may grow by at least 0.42 ns over the bench's at ss_cold and 1.88 ns at
+       ff_cold, 2.7 GHz, N = 71, before a swallow is lost; rows function and function_2g7 at every
+       corner.
    * - M4
      - A band scan from 0.1 GHz would fail on FF2's race, not on the modulus.
      - minor
      - the scan starts at 0.15 GHz (and the race was the step, B11).
-     - the recorded scan (``signoff/pending``).
+     - ``make scan`` (``doc/scan.md``): from 0.15 GHz no point fails below the first failure
+       above 2.7 GHz at any corner.
    * - M5
      - The current target was already spent before FFm (1.47 mA against 1.45).
      - minor

@@ -1,7 +1,7 @@
 # Dobet
 
 Dobet is the dual-modulus feedback divider of an integer-N 2.4 GHz synthesizer on SKY130
-(sky130A, transistor level). It takes the VCO sine, 300 to 400 mVpp from 50 ohm at up to 2.7 GHz,
+(sky130A, transistor level). It takes the VCO sine from 50 ohm (at least 300 mVpp to 2.5 GHz, 400 mVpp to 2.7 GHz),
 and gives one CMOS pulse every N = 8P + S input cycles (64 <= N <= 511), from 1.62 to 1.98 V and
 -40 to 105 C. The analog blocks are hand-written SPICE on nfet_01v8 and pfet_01v8; the 2/3 stage's
 E-TSPC flip-flops are sized by geometric programming; the pulse-swallow counters are
@@ -13,8 +13,11 @@ modulus control, so that mode's edges keep at least 250 ps from the /3 decision 
 corner. Every binding row of the specification is met at every corner; of its stretch rows, the
 1.5 mA current is not (1.684 mA). One project row is missed: at ss_cold, 2.7 GHz, mc = 1, one of 20
 mismatch samples divides wrongly (79 of 80 runs divide), and ss_cold reaches 2.865 GHz against the
-design target of 2.97 GHz. A Python model of the delays and limits agrees with the
-extracted transistors' stepped fmax within 9 % at every corner, and the counters pass their cocotb
+design target of 2.97 GHz. A recorded 3 % frequency scan from 0.15 GHz finds no failing band
+below each corner's fmax, and 300 mVpp holds under mismatch up to 2.5 GHz but not at ss_cold,
+2.7 GHz (six of 20 samples), where 400 mVpp is specified. A Python model of the delays and
+limits agrees with the extracted transistors' stepped fmax within 9 % at every corner and with
+their fmin at ff_hot (51.0 against 50 MHz), and the counters pass their cocotb
 bench and reset test and close in OpenROAD at 350 MHz. The datasheet is `doc/datasheet.md`; all
 that is not met is in `signoff/pending`: `signoff run` ends SIGNOFF OPEN on signoff/dobet.toml and
 SIGNOFF PASS on signoff/dobet_core.toml.
@@ -65,7 +68,7 @@ of input cycles.
 | sensitivity_300mv_mismatch: 20 samples at tt (err cycles) | extracted | 0 | 0 | - | - | - | - | met |
 | mode_margin (project): mode's edge before the ck edge that ends its decision, 2.7 GHz, mc = 1 (ps) | extracted | >= 100 (target 155) | 392.5 | 265.2 | 251.8 | 461.4 | 478.5 | met |
 | ffm_setup (project): FFm's input settled before its clock, 2.7 GHz, mc = 1 (% of T) | extracted | >= 10 | 57.0 | 22.4 | 16.7 | 66.5 | 68.6 | met |
-| fmin: search from 500 MHz down to a 50 MHz floor (MHz) | extracted | <= 300 (target 150) | - | - | - | 50 | - | met |
+| fmin: search from 500 MHz down to a 50 MHz floor (MHz); below it /9 fails at 47.5 MHz (`make fmin-low`) | extracted | <= 300 (target 150) | - | - | - | 50 | - | met |
 | prescaler_4ghz (stretch): prescaler from kit inverters at 4 GHz (err cycles) | schematic | 0 | 0 | - | - | - | - | met |
 | core_low_frequency, core_300mhz (project): prescaler from kit inverters at 100 and 300 MHz (err cycles) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | supply_current: 2.5 GHz, N = 100 (mA) | extracted | <= 3 | 1.684 | - | - | - | - | met |
@@ -83,7 +86,7 @@ of input cycles.
 | model_fmax: abs(model - transistors) / transistors (%) | model, extracted | <= 10 (target 5) | 1.16 | 7.76 | 3.95 | 3.21 | 8.66 | met (target missed at ss_hot, ff_cold) |
 | fmax_model (stretch) (GHz) | model | >= 2.7 | 4.079 | 3.088 | 2.978 | 4.669 | 4.806 | printed |
 | fmax_transistors (stretch): steps of 10 %, then 2 %, from 2.7 GHz, mc = 0 and 1 (GHz) | extracted | >= 2.7 (target 2.97 at ss_cold) | 4.032 | 2.865 | 2.865 | 4.524 | 5.262 | printed, target missed |
-| fmin_model (stretch) (MHz) | model | <= 300 | 46.5 | 65.6 | 11.0 | 77.9 | 32.0 | printed |
+| fmin_model (stretch): the held nodes' drift at 50 MHz, or the input high-pass (MHz) | model | <= 300 (transistors at ff_hot: 50, `make fmin-low`) | 4.52 | 15.3 | 0.091 | 51.0 | 0.48 | printed |
 | jitter_estimate (stretch): .noise, input-referred over the sine's slope (fs) | schematic | printed | 154 | 322 | 303 | 130 | 75 | printed (an estimate) |
 | logic_bench: cocotb failures (113,522 checks) | RTL | 0 | 0 | - | - | - | - | met |
 | logic_reset: unknown outputs after reset | RTL | 0 | 0 | - | - | - | - | met |
@@ -107,17 +110,31 @@ second 180 ps; the loop limit binds at every corner (`signoff sim signoff/dobet.
 simulated transitions, predicts 2.762 GHz at ss_hot and 2.808 GHz at ss_cold for the netlist's
 widths against the transistors' 2.865 GHz at both (`python3 -m gp.compare` on the main run's
 model_params.json at both corners with `--netlist spice/dobet_div23.spice`; its first delay model
-predicted 9.35 GHz, design review B6). Recorded runs outside CI: the crossed and skewed corners
-(`make crossings`, `doc/crossings.md`) and the fp-to-mc delay sweep (`make mc-window`,
-`doc/mc_window.md`), both from before FFm; the model's sweeps (`make sweep`, `make all-n`:
-`doc/model_sweep.csv`, `doc/model_all_n.csv`) and the datasheet's curves (`make datasheet-runs`,
-`make plots`).
+predicted 9.35 GHz, design review B6).
+
+Recorded runs outside CI (extracted core, 2026-12-25; every failing point is listed in its file,
+with the command that made it; the datasheet's "Recorded runs" gives the tables):
+
+- `make scan` (`doc/scan.md`, `doc/scan.csv`): the presc bench, 400 mVpp, from 0.15 GHz in steps of
+  at most 3 % to the first failure above 2.7 GHz, mc = 0 and 1, every corner. No point fails below
+  the first failure; the highest passing points are 3.965 GHz (tt), 2.864 (ss_hot), 2.864
+  (ss_cold, mc = 1), 4.463 (ff_hot, mc = 1) and 5.173 GHz (ff_cold, mc = 1).
+- `make mismatch-300mv` (`doc/mismatch_300mv.md`): 20 mismatch samples at 300 mVpp, mc = 1,
+  ss_hot and ss_cold, 2.5 and 2.7 GHz: 74 of 80 divide; the six failures are all at ss_cold,
+  2.7 GHz (samples 1, 7, 12, 13, 18, 19), so 300 mVpp is specified up to 2.5 GHz and 400 mVpp above.
+- `make mc-window` (`doc/mc_window.md`, with FFm): the counters' clock-to-mc delay may grow by at
+  least 0.42 ns over the bench's at ss_cold and 1.88 ns at ff_cold (2.7 GHz, N = 71).
+- `make fmin-low` (`doc/fmin_low.md`): at ff_hot the prescaler divides by 9 down to 50 MHz and
+  fails at 47.5 MHz and below (DIV2b's held nodes); the model gives 51.0 MHz there.
+- `make crossings` (`doc/crossings.md`, before FFm): the crossed and skewed corners.
+- `make sweep`, `make all-n` (`doc/model_sweep.csv`, `doc/model_all_n.csv`): the model's sweeps;
+  `make datasheet-runs`, `make plots`: the datasheet's curves.
 
 ## Setting up and running
 
 On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit in $PDK_ROOT):
 
-    make          # installs the Python packages and compiles the counters for d_cosim
+    make          # installs the Python packages, compiles the counters for d_cosim, draws the core (build/layout/dobet_core.gds)
     make test     # unit tests, then `signoff run` on every configuration in signoff/
 
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
@@ -146,8 +163,9 @@ While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
   logic.tb`) and the reset test (`python3 -m logic.reset`); `doc/counters.md` describes them.
 - `layout/core.py`: the gdstk script that draws dobet_core (`make layout`, into build/; the GDS
   is never committed); `layout/render.py` draws `doc/layout.png` from it (`make picture`).
-- `sweeps/`: the recorded runs outside CI: `make crossings` and `make mc-window` (transistors,
-  `doc/crossings.md`, `doc/mc_window.md`), `make sweep` and `make all-n` (the model,
+- `sweeps/`: the recorded runs outside CI: `make scan` (`sweeps/scan.py`), `make
+  mismatch-300mv` (`sweeps/mismatch.py`), `make crossings`, `make mc-window` and `make fmin-low`
+  (`sweeps/record.py`; transistors, results in `doc/`), `make sweep` and `make all-n` (the model,
   `doc/model_sweep.csv`, `doc/model_all_n.csv`), `make datasheet-runs` and `make plots` (the
   datasheet's curves, `doc/*.png`).
 - `tests/`: unit tests of the measurements, the model, the geometric program, the layout script
@@ -158,7 +176,8 @@ While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
   `gp/stage_fit.json`), the wiring of the 2/3 stage's nets from the core's extraction (`python3 -m
   gp.wires`, writes `gp/wires.json`), the 2/3 stage's sizing with FFm (`python3 -m gp.size_div23`:
   the program, the floors and ceilings from simulation, and the widths set after it in
-  AFTER_PROGRAM) and the comparison with simulation (`python3 -m gp.compare`); `dobet/gp.py` is
+  AFTER_PROGRAM) and the comparison with simulation (`python3 -m gp.compare`); `gp/stage_model.py`
+  holds the stage's devices and delay model that the program and the refit share, `gp/solver.py`
   the solver. The generated files say which command wrote them.
 - `rtl/`: the counters, their d_cosim wrapper, and `rtl/liberty_delays.py` (the counters' delay
   from the kit Liberty).

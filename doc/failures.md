@@ -350,3 +350,32 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
 - Fix: the clock bench caps its step at 20 ps like the others (edges read up to 4.4 ps long, in
   its deck); core_low_frequency split by frequency so that weak_pq1 reruns the 300 MHz row;
   `make signoff` runs every configuration whatever the first gives, on all cores.
+
+## The model's fmin: 78 MHz against the transistors' 47.5 to 50 MHz
+
+- Symptom: the model gave fmin 77.9 MHz at ff_hot (row fmin_model) while the fmin search on the
+  extracted core divided at its 50 MHz floor; presc runs below the floor (`make fmin-low`,
+  `doc/fmin_low.md`) fail with mc = 1 at 47.5 MHz and below (err_cycles 4).
+- Cause: two faults of the hold measure. Its drift was the fastest slope in the middle of a ck
+  phase, and the fastest one (77 mV/ns at 300 MHz) was q2 relaxing from 0.3 V above vdd after a
+  coupled kick, not leakage. And it judged only the 2/3 stage's nodes through half an input
+  period, while the probe runs at 40 to 50 MHz (presc deck with the /2 stages' and FFm's nodes
+  saved, schematic and extracted core) showed DIV2b failing first: its x and y, held through
+  qa's phase of three input periods with mc = 1, drift until qn (fpn) slips.
+- Fix: `model/characterise.py` judges the held nodes of the 2/3 stage on ck, FFm's on qk, DIV2a's
+  on q23 and DIV2b's on qa, each through the phases of its own clock in a hold run at 50 MHz (the
+  search's floor), from samples inside the rails only, and carries each phase's excursion to the
+  share of the supply at which a node is lost. At a quarter of the supply the model read
+  61.1 MHz; the share is 30 % (HOLD_SHARE), which gives 51.0 MHz at ff_hot with DIV2b's x
+  binding, a constant chosen from this one comparison as the loop limit's LOOP_SETTLE was.
+
+## 300 mVpp at 2.7 GHz does not hold at ss_cold under mismatch
+
+- Symptom: the recorded mismatch run at 300 mVpp (`make mismatch-300mv`, `doc/mismatch_300mv.md`)
+  divides in every sample at ss_hot (2.5 and 2.7 GHz) and at ss_cold, 2.5 GHz, but at ss_cold,
+  2.7 GHz, mc = 1 six of 20 samples fail (samples 7, 12, 13, 18 and 19 count wrong periods,
+  sample 1 gives too few); the nominal runs divide.
+- Cause: not examined beyond the record; it is the corner and frequency where the 2/3 stage has
+  no margin under mismatch at 400 mVpp either (design review B13, `signoff/pending`).
+- Fix: none in the circuit in this change. The datasheet's operating conditions give 300 mVpp
+  up to 2.5 GHz at every corner and 400 mVpp above it; the record stands in the README.
