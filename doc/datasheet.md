@@ -148,14 +148,14 @@ buffer, has no layout). Every transient bench caps its step at 20 ps (the modulu
 | hold slack (ns) | as above | >= 0 | 0.122 | as above |
 | derate (%) | measured from the arrivals with and without it | >= 5 | 5 | as above |
 | route violations | detailed router's final count | 0 | 0 | as above |
-| clock to mc (ns) | routed, no derate, ss_n40C_1v60 / ff_n40C_1v95 | window 0.1 to 1.45 at ss_cold (before FFm) | 1.00 to 1.12 / 0.32 to 0.35 | `python3 flow/run.py` |
+| clock to mc (ns) | routed, no derate, ss_n40C_1v60 / ff_n40C_1v95 | window 0.1 to 1.45 at ss_cold | 1.00 to 1.12 / 0.32 to 0.35 | `python3 flow/run.py` |
 
 The flow (`flow/run.py`) is OpenROAD-flow-scripts' sky130hd flow with CORNERS = slow fast; its
 own clock tree is taken out after CTS (`flow/post_cts.tcl`), because the counters' clock root is
 the kit clkbuf_4 inside dobet, which the transistor benches simulate. The output delays on mc and
-tc come from the modulus-control window measured on the extracted core before FFm (`make
-mc-window`, `doc/mc_window.md`: at ss_cold, 2.7 GHz, N = 71 division held with the fp-to-mc delay
-from 0.1 to 1.45 ns and broke at 1.6 ns); its rerun with FFm stands in `signoff/pending`. The top bench delays mc and tc by the kit Liberty sums (1.030,
+tc come from the modulus-control window measured on the extracted core (`make mc-window`,
+`doc/mc_window.md`: at ss_cold, 2.7 GHz, N = 71 division holds with the fp-to-mc delay from 0.1 to
+1.45 ns and breaks at 1.6 ns, before FFm and with it alike). The top bench delays mc and tc by the kit Liberty sums (1.030,
 0.523, 0.320 ns at 1.62, 1.80, 1.98 V); the routed flow gives 1.06 ns (mean of edges) at 1.60 V
 and 0.34 ns at 1.95 V against the Liberty sums' 1.106 and 0.333 ns there, within 0.05 ns, so the
 bench keeps the Liberty fit.
