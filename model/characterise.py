@@ -433,12 +433,15 @@ def hold_times(time, waves, vdd, fin):
     excursion e from that rail (v1 carried on at the slope from v0 to v1); the excursion grows with
     the phase's length, so the phase reaches HOLD_SHARE at the input period
     HOLD_SHARE * vdd / (fin * e)."""
+    edges_of = {}
+    for clock in {clock for _node, clock in HELD_NODES}:
+        edges_of[clock] = np.sort(np.concatenate([crossings(time, waves[clock], vdd / 2, "rise"),
+                                                  crossings(time, waves[clock], vdd / 2, "fall")]))
+        if len(edges_of[clock]) < 3:
+            raise CharacteriseError(f"{clock} has fewer than three edges in the hold run")
     worst = 0.0
     for node, clock in HELD_NODES:
-        edges = np.sort(np.concatenate([crossings(time, waves[clock], vdd / 2, "rise"),
-                                        crossings(time, waves[clock], vdd / 2, "fall")]))
-        if len(edges) < 3:
-            raise CharacteriseError(f"{clock} has fewer than three edges in the hold run")
+        edges = edges_of[clock]
         signal = waves[node]
         inside = (signal >= -RAIL_MARGIN * vdd) & (signal <= (1 + RAIL_MARGIN) * vdd)
         for start, stop in zip(edges[:-1], edges[1:]):
