@@ -8,13 +8,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dobet import measure
+from sweeps.scan import failing
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/dobet.toml"
 CORNERS = ("ss_hot", "ss_cold")
 FINS = (2.5e9, 2.7e9)
 SAMPLES = 20
 AT = {"fin": ",".join(f"{fin:g}" for fin in FINS), "mc": "1", "vin_pp": "0.3"}
-FIGURE = re.compile(r"^err_cycles = ([-+0-9.eE]+)$", re.M)
 ERROR = re.compile(r"^measure: error: (.*)$", re.M)
 
 
@@ -32,11 +34,11 @@ def sample_outcome(folder):
     log = Path(folder) / "post.log"
     if not log.is_file():
         raise RecordError(f"{log}: no post log")
-    text = log.read_text(errors="replace")
-    found = FIGURE.findall(text)
-    if found:
-        return float(found[-1]), None
-    error = ERROR.findall(text)
+    try:
+        return measure.figures_from_log(log, ["err_cycles"])[0], None
+    except measure.MeasureError:
+        pass
+    error = ERROR.findall(log.read_text(errors="replace"))
     if error:
         return None, error[-1]
     raise RecordError(f"{log}: neither err_cycles nor an error")
@@ -66,7 +68,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"mismatch: error: {error}\n{done.stdout[-2000:]}{done.stderr[-2000:]}", file=sys.stderr)
         return 1
-    failing = [(c, f, s, v, e) for c, f, s, v, e in results if v is None or v != 0]
+    failures = [(c, f, s, v, e) for c, f, s, v, e in results if failing(v)]
     lines = ["# Mismatch samples at 300 mVpp", "",
              f"Written by `python3 -m sweeps.mismatch` (`make mismatch-300mv`) on {datetime.date.today().isoformat()}: "
              f"the presc bench on the extracted dobet_core, {SAMPLES} fixed-seed mismatch samples at "
@@ -77,14 +79,14 @@ def main(argv=None):
     for corner in CORNERS:
         for fin in FINS:
             mine = [(s, v, e) for c, f, s, v, e in results if c == corner and f == fin]
-            bad = [(s, v, e) for s, v, e in mine if v is None or v != 0]
+            bad = [(s, v, e) for s, v, e in mine if failing(v)]
             lines.append(f"| {corner} | {fin / 1e9:g} GHz | {len(mine) - len(bad)} of {len(mine)} | "
                          + (", ".join(f"{s} ({e if v is None else f'err_cycles {v:g}'})" for s, v, e in bad) or "none") + " |")
-    lines += ["", f"{len(results) - len(failing)} of {len(results)} samples divide.", "",
+    lines += ["", f"{len(results) - len(failures)} of {len(results)} samples divide.", "",
               "Nominal runs (no mismatch), as `signoff sim` printed them:", ""] + [f"    {line}" for line in nominal] + [""]
     target = ROOT / "doc" / "mismatch_300mv.md"
     target.write_text("\n".join(lines))
-    print(f"mismatch: wrote {target.relative_to(ROOT)}: {len(results) - len(failing)} of {len(results)} samples divide")
+    print(f"mismatch: wrote {target.relative_to(ROOT)}: {len(results) - len(failures)} of {len(results)} samples divide")
     return 0
 
 

@@ -152,7 +152,7 @@ def main(argv=None):
                 lines += [f"No window: {error}.", ""]
         if bench == "presc" and name == "fmin-low":
             for mc in at["mc"].split(","):
-                mine = [line for line in runs if re.search(rf"\bmc={float(mc)}\b", line)]
+                mine = [line for line in runs if re.search(rf"\bmc={re.escape(str(float(mc)))}(?=[\s:])", line)]
                 points = sweep_points(mine, "fin")
                 lowest = passing_from(points)
                 failing = [value for value, figure in points if figure != 0]
