@@ -140,8 +140,8 @@ On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is
 listed in `signoff/pending`. The whole of `.ci/run` took 20 min 31 s on 8 cores on a clean clone
-with an empty HOME (2026-12-25; the unit tests 39 s of it, the spec check of signoff/dobet.toml
-991 s, its faults 187 s, signoff/dobet_core.toml about 15 s).
+with an empty HOME (2026-12-25; the unit tests 42 s of it, the spec check of signoff/dobet.toml
+995 s, its faults 180 s, signoff/dobet_core.toml about 17 s).
 
 While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
 
