@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 MISMATCH_JOBS ?= 6
 
-.PHONY: all setup rtl layout picture test unit signoff mc-window fmin-low crossings scan mismatch-300mv sweep all-n datasheet-runs plots clean
+.PHONY: all setup rtl layout picture test unit signoff mc-window fmin-low crossings top-511 scan mismatch-300mv sweep all-n datasheet-runs plots clean
 
 all: setup rtl layout
 
@@ -14,12 +14,16 @@ all: setup rtl layout
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# compile the counters for ngspice's d_cosim bridge
-rtl: build/rtl/dobet_counters_cosim.vvp
+# compile the logic (counters, clock gates, modulator) for ngspice's d_cosim bridge; the clock
+# gates are the kit's cells, read from the kit's own functional Verilog
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_RTL := rtl/dobet_counters.sv rtl/dobet_sdm.sv rtl/dobet_logic.sv
 
-build/rtl/dobet_counters_cosim.vvp: rtl/dobet_counters.sv rtl/dobet_counters_cosim.sv
+rtl: build/rtl/dobet_logic_cosim.vvp
+
+build/rtl/dobet_logic_cosim.vvp: $(LOGIC_RTL) rtl/dobet_logic_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/dobet_counters.sv rtl/dobet_counters_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v $(LOGIC_RTL) rtl/dobet_logic_cosim.sv
 
 # the drawn core (gdstk), and its picture for the documentation
 layout: build/layout/dobet_core.gds
@@ -41,8 +45,9 @@ unit: rtl
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
-# recorded sweeps, outside CI: results in doc/mc_window.md, doc/fmin_low.md and doc/crossings.md
-mc-window fmin-low crossings: rtl layout
+# recorded sweeps, outside CI: results in doc/mc_window.md, doc/fmin_low.md, doc/crossings.md and
+# doc/top_511.md
+mc-window fmin-low crossings top-511: rtl layout
 	$(PYTHON) -m sweeps.record $@
 
 # recorded scan outside CI: the presc bench on the extracted core from 0.15 GHz in 3 % steps to the

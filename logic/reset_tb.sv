@@ -1,35 +1,45 @@
-// Reset test of dobet_counters: every input and register starts unknown; count X or Z on the outputs
+// Reset test of dobet_logic: every input and register starts unknown; count X or Z on the outputs
 
 `timescale 1ps / 1ps
 
-module dobet_counters_reset_tb;
+module dobet_logic_reset_tb;
 
     localparam int HALF = 5000;    // fp half period, ps (the RTL has no delays)
-    localparam int CYCLES = 300;   // fp cycles run after each release
+    localparam int CYCLES = 300;   // fp cycles run after each release and each change
 
     // inputs start unknown: no initial value
-    logic       clk;
-    logic       rst_n;
-    logic [8:0] n;
-    logic       mc;
-    logic       tc;
-    logic       clock_on = 1'b0;
-    logic       sampling = 1'b0;
-    logic       after_release = 1'b0;
-    int         samples = 0;
-    int         unknown_held = 0;
-    int         unknown_after = 0;
+    logic        clk;
+    logic        rst_n;
+    logic [8:0]  n;
+    logic [19:0] frac;
+    logic        frac_en;
+    logic [1:0]  order;
+    logic        dither_en;
+    logic        mc;
+    logic        tc;
+    logic        frac_err;
+    logic        clock_on = 1'b0;
+    logic        sampling = 1'b0;
+    logic        after_release = 1'b0;
+    int          samples = 0;
+    int          unknown_held = 0;
+    int          unknown_after = 0;
 
-    dobet_counters dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .n     (n),
-        .mc    (mc),
-        .tc    (tc)
+    dobet_logic dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .n         (n),
+        .frac      (frac),
+        .frac_en   (frac_en),
+        .order     (order),
+        .dither_en (dither_en),
+        .mc        (mc),
+        .tc        (tc),
+        .frac_err  (frac_err)
     );
 
     // every output of the block
-    wire [1:0] outputs = {tc, mc};
+    wire [2:0] outputs = {frac_err, tc, mc};
 
     task automatic sample();
         samples++;
@@ -38,7 +48,7 @@ module dobet_counters_reset_tb;
                 if (after_release) unknown_after++;
                 else               unknown_held++;
                 if (unknown_held + unknown_after <= 10)
-                    $display("reset_tb: unknown output: {tc, mc} = %b at %0t ps", outputs, $time);
+                    $display("reset_tb: unknown output: {frac_err, tc, mc} = %b at %0t ps", outputs, $time);
             end
     endtask
 
@@ -55,9 +65,10 @@ module dobet_counters_reset_tb;
         end
 
     initial begin
-        // power-up: clock, reset and n unknown
+        // power-up: clock, reset and the other inputs unknown
         #(4 * HALF);
-        // reset asserted while the clock and n are still unknown: the outputs must clear at once
+        // reset asserted while the clock and the other inputs are still unknown: the outputs must
+        // clear at once
         rst_n = 1'b0;
         #(HALF / 2);
         sampling = 1'b1;
@@ -65,9 +76,16 @@ module dobet_counters_reset_tb;
         #(HALF / 2);
         clk = 1'b0;
         clock_on = 1'b1;
-        // the clock runs under reset; n is written some cycles later
+        // the clock runs under reset; the other inputs are written some cycles later, in
+        // fractional mode, so that the modulator runs from the first release
         repeat (4) @(posedge clk);
-        @(negedge clk) n = 9'd71;
+        @(negedge clk) begin
+            n = 9'd100;
+            frac = 20'h5a3c7;
+            frac_en = 1'b1;
+            order = 2'd3;
+            dither_en = 1'b1;
+        end
         repeat (4) @(posedge clk);
         // release in the low phase, away from the edges and the sampling instants
         @(negedge clk);
@@ -75,10 +93,21 @@ module dobet_counters_reset_tb;
         rst_n = 1'b1;
         after_release = 1'b1;
         repeat (CYCLES) @(posedge clk);
-        // N changed while running
-        @(negedge clk) n = 9'd500;
+        // integer mode at another N
+        @(negedge clk) begin
+            n = 9'd500;
+            frac_en = 1'b0;
+        end
         repeat (CYCLES + 3) @(posedge clk);
-        // reset in mid-count (high phase), held through two rising edges, released
+        // fractional mode again, at another N, word and order
+        @(negedge clk) begin
+            n = 9'd200;
+            frac = 20'hfffff;
+            frac_en = 1'b1;
+            order = 2'd2;
+        end
+        repeat (CYCLES + 5) @(posedge clk);
+        // reset in mid-count (high phase), held through two rising edges, released in fractional mode
         #(HALF / 4);
         rst_n = 1'b0;
         after_release = 1'b0;

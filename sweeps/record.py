@@ -29,6 +29,10 @@ SWEEPS = {
         ("fp-to-mc delay at 2.7 GHz, N = 71, ff_cold", MAIN, "top", "ff_cold",
          {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", "mc_delay": MC_DELAYS}),
     ],
+    "top-511": [
+        ("whole divider at the top of the range, N = 511 at 2.7 GHz", MAIN, "top", "ss_cold,ff_hot",
+         {"n": "511", "fin": "2.7e9", "vin_pp": "0.4"}),
+    ],
     "fmin-low": [
         ("presc below the fmin search's 50 MHz floor at ff_hot, 400 mVpp", MAIN, "presc", "ff_hot",
          {"fin": "4e7,4.25e7,4.5e7,4.75e7,5e7,5.25e7", "mc": "0,1", "vin_pp": "0.4"}),

@@ -379,3 +379,18 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   no margin under mismatch at 400 mVpp either (design review B13, `signoff/pending`).
 - Fix: none in the circuit in this change. The datasheet's operating conditions give 300 mVpp
   up to 2.5 GHz at every corner and 400 mVpp above it; the record stands in the README.
+
+## The first fractional top run divided as order 1
+
+- Symptom: the top bench at tt, 2.5 GHz, N = 100, F = 2^17, order 3, gave err_cycles 2: the
+  output periods were 100 with a 101 every eighth period, the model's order-1 sequence for F = 1/8.
+- Cause: the logic's d_cosim wrapper took the 35 input nodes as one 35-bit port. ngspice's Icarus
+  bridge keeps a port's value in one 32-bit word, so bits 32 to 34 (both order bits and
+  dither_en) read whatever lies beside that word in the bridge's memory: here order read 1. A
+  35-node digital deck with a wrapper that echoes those bits showed them lost. The integer runs
+  never use them.
+- Fix: `rtl/dobet_logic_cosim.sv` splits the one input vector over two ports of 24 and 11 bits;
+  the bridge fills the ports in order, most significant bit first, so the deck's node order is
+  unchanged. `tests/test_cosim.py` runs the wrapper through ngspice's bridge with the top bench's
+  own node list at three words and orders, cycle by cycle against the model; the 35-bit wrapper
+  fails it.
