@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 MISMATCH_JOBS ?= 6
 
-.PHONY: all setup rtl layout picture test unit signoff mc-window fmin-low crossings top-511 scan mismatch-300mv sweep all-n datasheet-runs plots clean
+.PHONY: all setup rtl layout picture test unit signoff mc-window fmin-low crossings top-511 scan mismatch-300mv sweep all-n sdm-noise datasheet-runs plots clean
 
 all: setup rtl layout
 
@@ -66,6 +66,11 @@ sweep: rtl layout
 
 all-n: rtl layout
 	$(PYTHON) -m sweeps.model_runs all-n
+
+# recorded noise of the modulator on the model, outside CI: results in doc/sdm_noise.md,
+# doc/sdm_spectrum.png, doc/sdm_phase_noise.png and doc/sdm_spurs.png
+sdm-noise:
+	$(PYTHON) -m sweeps.sdm_records spectrum phase-noise spurs
 
 # the datasheet's curves: transistor sweeps (outside CI), then the plots from their values.csv and
 # from the whole sign-off run's spec/values.csv
