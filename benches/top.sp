@@ -40,8 +40,9 @@ rsrc src in 50
 xdut in mc tc clk out vdda 0 dobet
 cload out 0 50f
 
-* counters' clock tree beyond its root: 13 clock pins and wire, estimated
-cw_tree clk 0 33f
+* the logic's clock net beyond its root: the counters' 13 clock pins, the two clock gates and the
+* routed wire, 59 fF from the flow's SPEF at ss_n40C_1v60 (clk_net_cap_ff of `python3 flow/run.py`)
+cw_tree clk 0 59f
 
 * division ratio and reset at vddd levels
 vn8 n8 0 {vddd*(floor(n/256)-2*floor(n/512))}

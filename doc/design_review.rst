@@ -5,7 +5,9 @@ The plan was reviewed once before design work, by reviewers who saw only the req
 plan, and a second time by reading the plan against the specification (R and S rows). The first
 landing was then reviewed from runs of its benches at the other corners and from a rebuild of a
 proposed buffer (B1 to B8), then from runs of the drawn core off the rows' grid (B9 to B13) and
-from a reading of the retimed modulus plan (M rows). Each finding below was shown with a failing case. The last column names the test or run that covers it, or the stage of the
+from a reading of the retimed modulus plan (M rows), and last from a reading of the fractional-N
+mode and the drawn hierarchy against the counters, their constraints, the top bench and the
+sign-off configurations (H rows). Each finding below was shown with a failing case. The last column names the test or run that covers it, or the stage of the
 work that will bring it while it is still pending (see ``signoff/pending``).
 
 .. list-table::
@@ -288,4 +290,71 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - FFm's current budgeted in the program (0.9 mA for the stage); the stretch row gates nothing.
      - row supply_current (1.684 mA at tt, limit 3 mA); stretch row supply_current_stretch
        (missed, ``signoff/pending``).
-
+   * - H1
+     - The modulator's 70 or so flip-flops on the counters' clock net (the flow builds no tree
+       there) would slow clkbuf_4 at ss_n40C_1v60 from 0.35 to 0.86 ns; fp to mc grows by about
+       0.78 ns against less than 0.57 ns of mc-window slack at ss_cold, 2.7 GHz, so N = 71 loses
+       a swallow.
+     - serious
+     - The modulator and the N register run on two kit clock gates (dlclkp_1, enable tc), so the
+       counters' net carries their 13 clock pins and two gate pins. The top bench's clock-net
+       load and the SDC's clock edge are taken from the placed net again, and the mc window is
+       measured again.
+     - rows function and function_2g7 at every corner; the flow's rows (logic_period to
+       logic_route); Run: ``make mc-window`` (``doc/mc_window.md``).
+   * - H2
+     - With the flow's cell set a ripple adder stage costs about 0.4 ns at the slow corner; the
+       modulator's path (clock-to-Q, three stages, combiner, N_int + y, setup) comes to 6 to 9 ns
+       against one fp cycle of 2.857 ns.
+     - serious
+     - The gated domains are generated clocks of 8 fp cycles (P >= 8), with a register between
+       the accumulators and a delay-matched combiner; N_int + y is formed inside the gated domain
+       and only the counters' load mux follows the N register, whose path into the counters is
+       timed in one fp cycle from the gated edge with the gate's latency.
+     - the flow's setup and hold rows with the generated clocks (``flow/dobet_logic.sdc``); the
+       cocotb bench's gate part: each gate opens only after a tc cycle, never twice within 8 fp
+       cycles (599,240 checks, 0 failures).
+   * - H3
+     - The phase-noise formula is referred to the VCO, not to the divider output: at N = 100,
+       fout = 25 MHz, order 3, 1 MHz it gives -92.8 dBc/Hz, where the divider output sees
+       -132.8 dBc/Hz.
+     - serious
+     - The model labels it as referred to the VCO output before the loop's \|H(f)\|^2 and prints
+       the divider-output value beside it.
+     - ``tests/test_sdm.py`` (the known answer), Run: ``make sdm-noise``
+       (``doc/sdm_noise.md``: -92.8 dBc/Hz from the formula and from the simulated sequence).
+   * - H4
+     - Loading the counters from an N register that resets to a constant would put the first tc
+       of N = 100 on edge 10 instead of 14 in integer mode.
+     - minor
+     - In integer mode the counters load n directly; the N register is used only once the gated
+       edge has set use_frac in fractional mode.
+     - the logic bench's integer parts, unchanged at 113,522 checks and 0 failures
+       (``python3 -B -m logic.tb``).
+   * - H5
+     - 2483.5 MHz / 42 MHz is 59, below 64; F + d formed as a 20-bit word wraps to 0 at
+       F = 2^20 - 1 with dither on.
+     - minor
+     - fout <= fvco / 67 at order 3 (N_int 67 to 507), a defined behaviour outside the range
+       (modulator held at zero, frac_err); the dither bit is the first accumulator's carry-in,
+       so the mean is N_int + (F + 1/2) / 2^20.
+     - the cocotb bench's parts exact (F = 2^20 - 1 with dither on, bit-exact) and range (N_int
+       66, 67, 507, 508 at order 3, and the edges of orders 1 and 2).
+   * - H6
+     - Five more configurations (four leaves and the macro), each run in turn, would add 12 to
+       15 minutes to CI.
+     - minor
+     - One short row a leaf, the configurations run side by side.
+     - the drawn hierarchy, not built yet (``signoff/pending``).
+   * - H7
+     - After the split no flat-core run reaches ss_cold at 2.7 GHz, where the margin is least.
+     - minor
+     - The flat core's row includes ss_cold at 2.7 GHz; the macro's row runs the top bench on
+       its extraction.
+     - the drawn hierarchy, not built yet (``signoff/pending``).
+   * - H8
+     - The kit's buf_2 and clkbuf_4 placed alone leave their nwell floating, and LVS of the macro
+       fails on VPB.
+     - minor
+     - The kit's tap cell beside them.
+     - the drawn hierarchy, not built yet (``signoff/pending``).

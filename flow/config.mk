@@ -1,17 +1,26 @@
-# OpenROAD-flow-scripts configuration of the pulse-swallow counters (sky130hd)
+# OpenROAD-flow-scripts configuration of the divider logic (sky130hd)
 # flow/run.py sets DOBET_ROOT (the project's root) and runs the flow's Makefile
 # from a run folder, with WORK_HOME there, so the flow writes nothing into
 # $(FLOW_HOME) or the source tree.
 
-export DESIGN_NAME = dobet_counters
+export DESIGN_NAME = dobet_logic
 export PLATFORM    = sky130hd
 
-# the RTL as it stands in the tree, read in place
-export VERILOG_FILES = $(DOBET_ROOT)/rtl/dobet_counters.sv
-export SDC_FILE      = $(DOBET_ROOT)/flow/dobet_counters.sdc
+# the RTL as it stands in the tree, read in place; the clock gates are the
+# kit's dlclkp cells, known to synthesis from the Liberty
+export VERILOG_FILES = $(DOBET_ROOT)/rtl/dobet_counters.sv \
+                       $(DOBET_ROOT)/rtl/dobet_sdm.sv \
+                       $(DOBET_ROOT)/rtl/dobet_logic.sv
+export SDC_FILE      = $(DOBET_ROOT)/flow/dobet_logic.sdc
 
 # SystemVerilog through Yosys' built-in slang frontend
 export SYNTH_HDL_FRONTEND = slang
+
+# Counters, modulator and the top's load mux mapped as separate modules: flat,
+# abc merged the mux into the counters' decode, and their own paths lost
+# 0.6 ns at the slow corner (-0.43 against +0.19 ns)
+export SYNTH_HIERARCHICAL = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 0
 
 # Slow and fast corners for repair
 # The low-supply cold corner is the slowest for the flop and buffers on the
@@ -26,8 +35,7 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.5
 
-# Floorplan for about twenty flops: a core of roughly 45 um square at 30 %
-# spans the platform's met4 and met5 power straps (27 um pitch)
+# Floorplan: about 120 flops and 8600 um2 of cells at 30 %
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
@@ -37,8 +45,8 @@ export PLACE_DENSITY = 0.55
 # counters' decode added 0.3 ns at the slow corner, which repair kept
 export GPL_TIMING_DRIVEN = 0
 
-# No clock tree of its own: flow/post_cts.tcl removes the one built, then
-# repairs timing (so the flow's own repair after the tree is skipped)
+# No clock tree on clk nor behind gate_n: flow/post_cts.tcl removes those
+# built, then repairs timing (so the flow's own repair after the tree is skipped)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DOBET_ROOT)/flow/post_cts.tcl
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The counters through OpenROAD-flow-scripts (sky130hd), then their final timing."""
+"""The divider logic through OpenROAD-flow-scripts (sky130hd), then its final timing."""
 
 import math
 import os
@@ -12,9 +12,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-DESIGN = "dobet_counters"
+DESIGN = "dobet_logic"
 PLATFORM = "sky130hd"
 PORTS = ("mc", "tc")
+
+# The N register's clock gate, whose output clock launches into the counters
+NREG_GATE = "gate_n/GCLK"
 
 # Corners of the final timing, as in flow/config.mk
 CORNERS = {
@@ -116,6 +119,89 @@ def route_violations(text):
     return int(counts[-1])
 
 
+def nreg_slack(body, period):
+    """Slack of the N register's path into the counters: launched by clk_n at its gated edge,
+    with the gate's delay, and captured by clk one fp period later."""
+    start = re.search(r"^Startpoint: (\S+)\s+\(rising edge-triggered flip-flop clocked by (\S+)\)",
+                      body, re.M)
+    end = re.search(r"^Endpoint: (\S+)\s+\(rising edge-triggered flip-flop clocked by (\S+)\)",
+                    body, re.M)
+    if not start or not end:
+        raise FlowError("N register path: no flip-flop start and end point")
+    if (start[2], end[2]) != ("clk_n", "clk"):
+        raise FlowError(f"N register path: runs from {start[2]} to {end[2]}, not clk_n to clk")
+    if not re.search(r"^Path Type: max$", body, re.M):
+        raise FlowError("N register path: not a max path")
+    launch = re.findall(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock clk_n \(rise edge\)\s*$", body, re.M)
+    capture = re.findall(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock clk \(rise edge\)\s*$", body, re.M)
+    if len(launch) != 1 or len(capture) != 1:
+        raise FlowError("N register path: no single launch and capture edge")
+    launch = number(launch[0], "N register launch edge")
+    capture = number(capture[0], "N register capture edge")
+    if abs(launch) > 1e-4 or abs(capture - launch - period) > 1e-4:
+        raise FlowError(f"N register path: launch at {launch}, capture at {capture} ns, "
+                        f"not one period of {period} ns apart")
+    # the gate's delay belongs to the launch clock, before the register's clock pin
+    arrival_part = body.split("data arrival time")[0]
+    gate = re.findall(rf"^\s*({NUMBER})\s+({NUMBER})\s+\^ {re.escape(NREG_GATE)} ", arrival_part, re.M)
+    if len(gate) != 1:
+        raise FlowError(f"N register path: launch clock does not pass {NREG_GATE}")
+    if number(gate[0][0], "clock gate delay") <= 0:
+        raise FlowError(f"N register path: no delay through {NREG_GATE}")
+    slacks = re.findall(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$", body, re.M)
+    if len(slacks) != 1:
+        raise FlowError(f"N register path: expected one slack, got {len(slacks)}")
+    value = number(slacks[0][0], "N register slack")
+    if (value >= 0) != (slacks[0][1] == "MET"):
+        raise FlowError(f"N register path: slack {value} marked {slacks[0][1]}")
+    return value
+
+
+def design_area(body):
+    """Cell area in um2 from report_design_area."""
+    lines = [line.strip() for line in body.splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise FlowError(f"design area: expected one line, got {len(lines)}")
+    match = re.fullmatch(rf"Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.", lines[0])
+    if not match:
+        raise FlowError(f"design area: unread line {lines[0]!r}")
+    area = number(match[1], "design area")
+    if area <= 0:
+        raise FlowError(f"design area is {area}")
+    return area
+
+
+def net_capacitance(body, net="clk"):
+    """Total capacitance (pins and wire) of one net, in pF, from report_net: the larger of its
+    rise and fall values."""
+    if not re.search(rf"^Net {re.escape(net)}\s*$", body, re.M):
+        raise FlowError(f"net report: not the net {net}")
+    totals = re.findall(rf"^\s*Total capacitance: ({NUMBER})(?:-({NUMBER}))?\s*$", body, re.M)
+    if len(totals) != 1:
+        raise FlowError(f"net report of {net}: expected one total capacitance, got {len(totals)}")
+    values = [number(value, f"capacitance of {net}") for value in totals[0] if value]
+    if min(values) <= 0:
+        raise FlowError(f"net report of {net}: capacitance {values}")
+    return max(values)
+
+
+def pin_slew(body):
+    """The slowest rising transition over the pins listed as "slew PIN VALUE"."""
+    values = []
+    for line in body.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"slew (\S+) ({NUMBER})", line.strip())
+        if not match:
+            raise FlowError(f"clock slew: unread line {line!r}")
+        values.append(number(match[2], f"slew at {match[1]}"))
+    if not values:
+        raise FlowError("clock slew: no pin")
+    if min(values) <= 0:
+        raise FlowError(f"clock slew: a pin reads {min(values)}")
+    return max(values)
+
+
 def worst(values):
     """The lowest of the slacks (the worst), over every corner given."""
     values = list(values)
@@ -144,6 +230,10 @@ def corner_figures(text):
     # the derate that was applied, from the arrivals with and without it
     figures["derate_pct"] = min([100 * (ratio - 1) for ratio in late]
                                 + [100 * (1 - ratio) for ratio in early])
+    figures["nreg"] = nreg_slack(section(reports, "nreg"), figures["period"])
+    figures["area"] = design_area(section(reports, "area"))
+    figures["clock_cap"] = net_capacitance(section(reports, "clock net"))
+    figures["clock_slew"] = pin_slew(section(reports, "clock slew"))
     return figures
 
 
@@ -185,7 +275,7 @@ def run_timing(work, results, library, env, corner):
     """flow/timing.tcl on the routed design at one corner; its report text."""
     env = dict(env, DOBET_ODB=str(results / "6_final.odb"),
                DOBET_SPEF=str(results / "6_final.spef"),
-               DOBET_LIB=str(library), DOBET_SDC=str(FLOW / "dobet_counters.sdc"))
+               DOBET_LIB=str(library), DOBET_SDC=str(FLOW / "dobet_logic.sdc"))
     for name in ("DOBET_ODB", "DOBET_SPEF", "DOBET_LIB"):
         if not Path(env[name]).is_file():
             raise FlowError(f"{corner} timing: missing {env[name]}")
@@ -237,12 +327,16 @@ def summary(corners, violations):
     periods = {figures["period"] for figures in corners.values()}
     if len(periods) != 1:
         raise FlowError(f"the corners read different periods: {sorted(periods)}")
+    areas = {figures["area"] for figures in corners.values()}
+    if len(areas) != 1:
+        raise FlowError(f"the corners read different areas: {sorted(areas)}")
     lines = [
         ("period_ns", f"{periods.pop():g}"),
         ("setup_slack_ns", f"{worst(f['setup'] for f in corners.values()):.4f}"),
         ("hold_slack_ns", f"{worst(f['hold'] for f in corners.values()):.4f}"),
         ("derate_pct", f"{round(min(f['derate_pct'] for f in corners.values()), 1):g}"),
         ("route_violations", f"{violations}"),
+        ("area_um2", f"{areas.pop():g}"),
     ]
     for corner, figures in corners.items():
         lines.append((f"setup_slack_{corner}_ns", f"{figures['setup']:.4f}"))
@@ -252,6 +346,14 @@ def summary(corners, violations):
     for port in PORTS:
         lines.append((f"clk_to_{port}_slow_ns", f"{corners['slow'][f'max_{port}']:.4f}"))
         lines.append((f"clk_to_{port}_fast_ns", f"{corners['fast'][f'min_{port}']:.4f}"))
+    # the N register into the counters, one fp cycle from the gated edge
+    for corner, figures in corners.items():
+        lines.append((f"nreg_slack_{corner}_ns", f"{figures['nreg']:.4f}"))
+    # the clk net from the port: capacitance at the slow corner (pins and the
+    # SPEF's wire), and its edge at the pins for a clkbuf_4 driving it
+    lines.append(("clk_net_cap_ff", f"{1000 * corners['slow']['clock_cap']:.2f}"))
+    for corner, figures in corners.items():
+        lines.append((f"clk_slew_{corner}_ns", f"{figures['clock_slew']:.4f}"))
     return lines
 
 

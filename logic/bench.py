@@ -352,7 +352,8 @@ class Bench:
 
     async def range_edges(self):
         """N_int at the edges of each order's range from reset: inside, the lengths stay within
-        N_int + y and vary; outside, frac_err = 1, the N register holds N_int and every period is N_int."""
+        N_int + y and vary; outside, frac_err = 1, the N register holds N_int as the counters take it
+        (64 below 64) and every period is N_int."""
         before = self.mark()
         self.registers = True
         for order, n, inside in RANGE_CASES:
@@ -372,7 +373,7 @@ class Bench:
                 self.explicit(f"{what}: the lengths vary", True, len(set(measured)) > 1)
             else:
                 self.explicit(f"{what}: frac_err", 1, status)
-                self.explicit(f"{what}: N register", n, register)
+                self.explicit(f"{what}: N register", modulus(n), register)
                 self.explicit(f"{what}: every period N_int", [modulus(n)] * RANGE_PERIODS, measured)
         self.registers = False
         self.part("range", before)

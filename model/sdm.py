@@ -2,7 +2,7 @@
 
 from numbers import Integral
 
-from model.counters import Counters, N_MAX
+from model.counters import Counters, N_BELOW_MIN, N_MAX, N_MIN
 
 FRAC_BITS = 20
 MODULUS = 2 ** FRAC_BITS
@@ -80,8 +80,14 @@ class Modulator:
         dither_en = _integer(dither_en, "dither_en", 0, 1)
         active = frac_en and in_range(n, order)
 
-        # N register, use and status (clk_n)
-        self.n_frac = n + self.y(order) if active else n
+        # N register, use and status (clk_n): N_int + y, out of range N_int as the counters
+        # take it, and 0 in integer mode
+        if active:
+            self.n_frac = n + self.y(order)
+        elif frac_en:
+            self.n_frac = n if n >= N_MIN else N_BELOW_MIN
+        else:
+            self.n_frac = 0
         self.use_frac = frac_en
         self.frac_err = int(frac_en and not active)
 

@@ -6,6 +6,9 @@ module dobet_counters (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [8:0] n,
+    input  logic [8:0] n_frac,
+    input  logic       swallow_frac,
+    input  logic       use_frac,
     output logic       mc,
     output logic       tc
 );
@@ -13,6 +16,9 @@ module dobet_counters (
     logic       n_below_64;
     logic [5:0] program_load;
     logic [2:0] swallow_load;
+    logic [5:0] program_reload;
+    logic [2:0] swallow_reload;
+    logic       swallow_reload_any;
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [5:0] program_count;
@@ -25,6 +31,14 @@ module dobet_counters (
     assign n_below_64   = n[8:6] == 3'd0;
     assign program_load = n_below_64 ? 6'd8 : n[8:3];
     assign swallow_load = n_below_64 ? 3'd0 : n[2:0];
+
+    // Load mux: in fractional mode the N register, already within 64..511.
+    // Its path from the gated clock is timed in one fp cycle, so it is an
+    // AND-OR: the N register reads 0 while use_frac = 0, and swallow_frac
+    // says whether its S is nonzero.
+    assign program_reload     = n_frac[8:3] | (use_frac ? 6'd0 : program_load);
+    assign swallow_reload     = n_frac[2:0] | (use_frac ? 3'd0 : swallow_load);
+    assign swallow_reload_any = swallow_frac | (!use_frac && swallow_load != 3'd0);
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -39,8 +53,8 @@ module dobet_counters (
     // so a count of 1 marks the last cycle and the next edge reloads.
     always_comb begin
         if (program_count == 6'd1) begin
-            program_next  = program_load;
-            swallow_next  = swallow_load;
+            program_next  = program_reload;
+            swallow_next  = swallow_reload;
         end else begin
             program_next  = program_count - 6'd1;
             swallow_next  = (swallow_count == 3'd0) ? 3'd0 : swallow_count - 3'd1;
@@ -64,7 +78,7 @@ module dobet_counters (
         end else begin
             program_count <= program_next;
             swallow_count <= swallow_next;
-            mc            <= (program_count == 6'd1) ? (swallow_load != 3'd0) : (swallow_count > 3'd1);
+            mc            <= (program_count == 6'd1) ? swallow_reload_any : (swallow_count > 3'd1);
             tc            <= program_count == 6'd2;
         end
     end

@@ -18,8 +18,8 @@ module dobet_logic (
     logic       clk_sdm;
     logic       clk_n;
     logic [8:0] n_frac;
+    logic       swallow_frac;
     logic       use_frac;
-    logic [8:0] n_load;
 
     // Gated copies of fp: only the reload edge passes (tc is high in the
     // last fp cycle of each period). The modulator's flip-flops hang on
@@ -30,35 +30,39 @@ module dobet_logic (
         .CLK  (clk)
     );
 
-    sky130_fd_sc_hd__dlclkp_1 gate_n (
+    // a strong gate for the N register: its edge starts the one-cycle path
+    // into the counters
+    sky130_fd_sc_hd__dlclkp_4 gate_n (
         .GCLK (clk_n),
         .GATE (tc),
         .CLK  (clk)
     );
 
     dobet_sdm sdm (
-        .clk_sdm   (clk_sdm),
-        .clk_n     (clk_n),
-        .rst_n     (rst_n),
-        .n         (n),
-        .frac      (frac),
-        .frac_en   (frac_en),
-        .order     (order),
-        .dither_en (dither_en),
-        .n_frac    (n_frac),
-        .use_frac  (use_frac),
-        .frac_err  (frac_err)
+        .clk_sdm      (clk_sdm),
+        .clk_n        (clk_n),
+        .rst_n        (rst_n),
+        .n            (n),
+        .frac         (frac),
+        .frac_en      (frac_en),
+        .order        (order),
+        .dither_en    (dither_en),
+        .n_frac       (n_frac),
+        .swallow_frac (swallow_frac),
+        .use_frac     (use_frac),
+        .frac_err     (frac_err)
     );
 
-    // Counters' load: n itself in integer mode, the N register in fractional mode
-    assign n_load = use_frac ? n_frac : n;
-
+    // Counters: n itself in integer mode, the N register in fractional mode
     dobet_counters counters (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .n     (n_load),
-        .mc    (mc),
-        .tc    (tc)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .n            (n),
+        .n_frac       (n_frac),
+        .swallow_frac (swallow_frac),
+        .use_frac     (use_frac),
+        .mc           (mc),
+        .tc           (tc)
     );
 
 endmodule

@@ -12,6 +12,7 @@ module dobet_sdm (
     input  logic [1:0]  order,
     input  logic        dither_en,
     output logic [8:0]  n_frac,
+    output logic        swallow_frac,
     output logic        use_frac,
     output logic        frac_err
 );
@@ -29,6 +30,8 @@ module dobet_sdm (
     logic [22:0] lfsr;
     logic signed [3:0] y;
     logic signed [10:0] n_next;
+    logic [8:0]  n_held;
+    logic [8:0]  n_loaded;
 
     // Order 0 runs as order 3
     assign order_used = (order == 2'd0) ? 2'd3 : order;
@@ -64,6 +67,12 @@ module dobet_sdm (
 
     assign n_next = $signed({2'b00, n}) + y;
 
+    // N register's next value: N_int + y, N_int as the counters take it (64
+    // below 64) out of range, and 0 in integer mode so that the counters'
+    // load mux is an AND-OR
+    assign n_held   = (n[8:6] == 3'd0) ? 9'd64 : n;
+    assign n_loaded = !frac_en ? 9'd0 : active ? n_next[8:0] : n_held;
+
     // Modulator: advances once a period; cleared while it is off or N_int is
     // outside the order's range
     always_ff @(posedge clk_sdm or negedge rst_n) begin
@@ -89,17 +98,19 @@ module dobet_sdm (
         end
     end
 
-    // N register: its own lightly loaded gate keeps its edge early, since the
-    // counters load it one fp cycle later
+    // N register: its own lightly loaded gate keeps its edge early, since its
+    // path into the counters is timed in one fp cycle
     always_ff @(posedge clk_n or negedge rst_n) begin
         if (!rst_n) begin
-            n_frac   <= 9'd0;
-            use_frac <= 1'b0;
-            frac_err <= 1'b0;
+            n_frac       <= 9'd0;
+            swallow_frac <= 1'b0;
+            use_frac     <= 1'b0;
+            frac_err     <= 1'b0;
         end else begin
-            n_frac   <= active ? n_next[8:0] : n;
-            use_frac <= frac_en;
-            frac_err <= frac_en && !in_range;
+            n_frac       <= n_loaded;
+            swallow_frac <= n_loaded[2:0] != 3'd0;
+            use_frac     <= frac_en;
+            frac_err     <= frac_en && !in_range;
         end
     end
 

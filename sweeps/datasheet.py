@@ -33,8 +33,10 @@ def runs(cores):
         jobs.append((f"sensitivity_{corner}", ["presc", "--corner", corner, "--at", f"fin={SENSITIVITY_FIN}",
                                                  "--at", f"vin_pp={SENSITIVITY_VPP}", "--at", "mc=0,1"]))
     for corner in CURRENT_CORNERS:
+        # integer mode: the fractional row's points are pinned away
         jobs.append((f"current_{corner}", ["top", "--corner", corner, "--at", "n=100", "--at", f"fin={CURRENT_FIN}",
-                                             "--at", "vin_pp=0.4"]))
+                                             "--at", "vin_pp=0.4", "--at", "frac_en=0", "--at", "frac=0",
+                                             "--at", "order=0"]))
     for name, args in jobs:
         command = ["signoff", "sim", "signoff/dobet.toml", *args, "--samples", "0", "-j", str(cores),
                    "--out", str(OUT / name)]

@@ -22,15 +22,19 @@ LOW_VDD_HOT = "ff_hot_low_vdd"
 EVERY_CROSSING = ",".join((SKEWED, LOW_RC, LOW_VDD_HOT))
 
 # Each case: (title, configuration, bench, corners, at)
+# The top bench's rows include the fractional row's points; an integer sweep pins its ports to 0
+INTEGER = {"frac_en": "0", "frac": "0", "order": "0"}
+
 SWEEPS = {
     "mc-window": [
         ("fp-to-mc delay at 2.7 GHz, N = 71, ss_cold", MAIN, "top", "ss_cold",
-         {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", "mc_delay": MC_DELAYS}),
+         {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", "mc_delay": MC_DELAYS, **INTEGER}),
         ("fp-to-mc delay at 2.7 GHz, N = 71, ff_cold", MAIN, "top", "ff_cold",
-         {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", "mc_delay": MC_DELAYS}),
+         {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", "mc_delay": MC_DELAYS, **INTEGER}),
     ],
     "top-511": [
-        ("whole divider at the top of the range, N = 511 at 2.7 GHz", MAIN, "top", "ss_cold,ff_hot",
+        ("whole divider at the top of the range, N = 511 at 2.7 GHz; the fractional row's points run with "
+         "N_int = 511, outside order 3's range, so every period is 511", MAIN, "top", "ss_cold,ff_hot",
          {"n": "511", "fin": "2.7e9", "vin_pp": "0.4"}),
     ],
     "fmin-low": [
@@ -48,7 +52,7 @@ SWEEPS = {
         ("buffer and prescaler, over-driven input of 1 Vpp", MAIN, "presc", "ff_cold,ss_hot",
          {"fin": "5e8,1.6e9,2.7e9", "mc": "0,1", "vin_pp": "1.0"}),
         ("whole divider, retiming and output buffer, N = 71 at 2.7 GHz", CROSSINGS, "top", EVERY_CROSSING,
-         {"n": "71", "fin": "2.7e9", "vin_pp": "0.4"}),
+         {"n": "71", "fin": "2.7e9", "vin_pp": "0.4", **INTEGER}),
     ],
 }
 

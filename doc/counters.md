@@ -68,7 +68,10 @@ load is n[8:3] and n[2:0] as before.
 
 Two kit clock gates (`sky130_fd_sc_hd__dlclkp_1`, enable tc) pass only the reload edge of fp,
 the edge after the tc cycle. `clk_sdm` clocks the modulator and `clk_n` the N register. The
-counters load `n` while `use_frac` = 0 and the N register while `use_frac` = 1. In the
+counters load `n` while `use_frac` = 0 and the N register while `use_frac` = 1. The N register
+holds 0 while `use_frac` = 0, and a flag `swallow_frac` beside it says whether its S is nonzero,
+so the counters' load mux is an AND-OR of two gate levels: the path from `clk_n` into the
+counters is timed in one fp cycle. In the
 simulations the gated edge comes after fp's own, so at a reload the counters take the N register
 as it stood before that edge.
 
@@ -108,7 +111,8 @@ late or early fails.
 
 N_int + y must stay within 64..511. The range of N_int is 64..510 for order 1, 65..509 for
 order 2 and 67..507 for order 3 (and order 0). Outside it, with frac_en = 1, the modulator is
-held cleared (the LFSR at its seed), the N register takes N_int at every gated edge and
+held cleared (the LFSR at its seed), the N register takes N_int as the counters take it (64
+for N_int below 64) at every gated edge and
 frac_err = 1 from the first gated edge on. Every period is then N_int (64 for N_int below 64).
 When N_int comes back in range the modulator restarts from zero.
 
@@ -192,7 +196,7 @@ the model's loads.
 - range: F = 0x5A3C7 at N_int 66, 67, 507, 508 (order 3), 64, 65, 509, 510 (order 2) and
   63, 64, 510, 511 (order 1), 32 periods each from reset. Inside the range frac_err = 0 and the
   lengths stay within N_int + y and 64..511 and vary. Outside it frac_err = 1, the N register
-  holds N_int and every period is N_int.
+  holds N_int as the counters take it (64 below 64) and every period is N_int.
 - gates: each gated clock must open exactly at the fp edges that end a cycle in which tc was 1,
   once, and never twice within 8 fp cycles (`GateSpacing`). These checks run through every part
   and have a tally of their own, like frac_err, so the integer parts keep their counts.
@@ -208,10 +212,11 @@ every X or Z sample counts.
 
 Planted faults (`tests/faults/`, applied to a copy by the faults check and by tests/test_logic.py):
 
-- `swallow_field.patch`: the swallow count loads n[3:1]; `logic.tb` prints `failures = 62771`,
-  of which 4429 in the integer parts (the figure of the counters' own bench).
+- `swallow_field.patch`: the integer load of the swallow count takes n[3:1]; `logic.tb` prints
+  `failures = 4930`, of which 4429 in the integer parts (the figure of the counters' own bench)
+  and the rest in the fractional parts' periods that load n (before use_frac is set).
 - `mc_reset_dropped.patch`: mc left out of the reset; `logic.reset` prints `unknown_outputs = 22`.
 - `sdm_late_difference.patch`: the combiner's second difference of c3 takes its first tap one
   update late (c3_d1 where c3 belongs). The mean ratio stays right (the sequence part's sum was
-  411041). `logic.tb` prints `failures = 45930`, all while the fractional parts ran: exact 7860,
-  sequence 31419, frac_change 6316, range 126, frac_err 209, and none in the integer parts.
+  411041). `logic.tb` prints `failures = 45932`, all while the fractional parts ran: exact 7860,
+  sequence 31419, frac_change 6318, range 126, frac_err 209, and none in the integer parts.

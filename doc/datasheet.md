@@ -56,15 +56,21 @@ Transistor-level macro `dobet` (`spice/dobet.spice`):
 | out | output | vdda | CMOS into 50 fF, one pulse per N input cycles | divided output to the phase detector |
 | vdda, vssa | supply | | 1.62 to 1.98 V | analog supply of buffer, prescaler, retiming and output |
 
-Counters `dobet_counters` (`rtl/dobet_counters.sv`, `doc/counters.md`):
+Logic `dobet_logic` (`rtl/dobet_logic.sv`: the counters `rtl/dobet_counters.sv`, two kit clock
+gates and the modulator `rtl/dobet_sdm.sv`; `doc/counters.md`):
 
 | pin | direction | width | function |
 |---|---|---|---|
 | clk | input | 1 | fp (from `dobet.clk`); all action on its rising edge |
-| rst_n | input | 1 | reset, active low, asserted at once, released through a two-flop synchroniser |
-| n | input | 9 | N = 8P + S, P = n[8:3], S = n[2:0]; read at each reload; N below 64 is taken as 64 |
+| rst_n | input | 1 | reset, active low, asserted at once; the counters release through a two-flop synchroniser |
+| n | input | 9 | N = 8P + S, P = n[8:3], S = n[2:0] (N_int in fractional mode); read at each reload; N below 64 is taken as 64 |
+| frac | input | 20 | fractional word F: the mean ratio is N_int + F / 2^20 |
+| frac_en | input | 1 | 1: fractional mode; 0: integer mode, the counters load n itself |
+| order | input | 2 | noise-shaping order 1, 2 or 3; 0 runs as 3 |
+| dither_en | input | 1 | 1: an LFSR bit enters the first accumulator as its carry-in |
 | mc | output | 1 | to `dobet.mc`, straight from a flip-flop |
 | tc | output | 1 | to `dobet.tc`, straight from a flip-flop |
+| frac_err | output | 1 | 1 while frac_en = 1 and N_int is outside the order's range; straight from a flip-flop |
 
 vddd, the counters' supply, is not part of the analog current budget.
 
@@ -162,6 +168,90 @@ bench keeps the Liberty fit.
 
 N below 64 is taken as 64 (`doc/counters.md`); a change of N takes effect at the next reload, and
 n must be stable around the reload edge.
+
+## Fractional-N mode
+
+With frac_en = 1 the ratio changes every output period so that its mean is N_int + F / 2^20
+(N_int = n, F = frac), or N_int + (F + 1/2) / 2^20 with dither on. A MASH 1-1-1 sigma-delta
+modulator of three 20-bit accumulators (`rtl/dobet_sdm.sv`) gives y each period, and a 9-bit N
+register takes N_int + y; the counters load it at the next reload. The resolution is
+fout / 2^20, 24 Hz at fout = 25 MHz. The modulator and the N register run on two kit clock gates
+(sky130_fd_sc_hd__dlclkp_1) enabled by tc, so they are clocked once a period, on the reload
+edge, and load the counters' clock net with two gate pins instead of their flip-flops. In
+integer mode (frac_en = 0) the counters load n directly, and the integer figures above are
+unchanged.
+
+| order | y | N_int | highest fout |
+|---|---|---|---|
+| 1 | 0 to 1 | 64 to 510 | fvco / 64 |
+| 2 | -1 to 2 | 65 to 509 | fvco / 65 |
+| 3 (and 0) | -3 to 4 | 67 to 507 | fvco / 67 |
+
+Outside its order's range, N_int is taken as an integer ratio: the modulator is held at zero, every
+period is N_int (64 for N_int below 64), and frac_err = 1. N never wraps and P never falls
+below 8.
+
+**Sequence.** The gated edge comes after the fp edge it is taken from, so at a reload the
+counters take the N register as it stood. Counting the periods from the reset release (period 0
+starts on the third fp edge after it), period k lasts
+
+    N_0 = N_1 = N_int,   N_k = N_int + y_(k-2)  (k >= 2)
+
+    y_j = c1_(j-2) + (c2_(j-1) - c2_(j-2)) + (c3_j - 2 c3_(j-1) + c3_(j-2))
+
+where c1_j, c2_j and c3_j are the accumulators' carries at the j-th update (zero before the
+first), each accumulator adds the residue that the stage before held at the last update, the
+first adds F and the dither bit, and the stages above the order are left out of y. The ports are
+read at the gated edges: a change of n reaches the counters two reloads after the one that ends
+the period in which it lands, a change of order or of frac_en to 0 two reloads after, and a
+change of F five reloads after at the earliest (`doc/counters.md` has the table). At
+N_int = 100, F = 0x5A3C7, order 3 the periods from the release are 100 100 100 100 100 100
+101 100 101 99 101 101 (`python3 -c "from model import sdm; print(sdm.periods(100, 0x5A3C7))"`).
+
+| parameter | conditions | netlist | limit | tt | ss_cold |
+|---|---|---|---|---|---|
+| fractional (project; err cycles) | N_int = 100, order 3, F = 2^17 and 0x5A3C7, 2.5 GHz, 400 mVpp; 24 whole output periods counted from the reset release, each against the model's N | extracted | 0 | 0 | 0 |
+| mean period over the 24 (input cycles), measured / model | F = 2^17 | extracted | | 100.083 / 100.083 | 100.083 / 100.083 |
+| mean period over the 24 (input cycles), measured / model | F = 0x5A3C7 | extracted | | 100.250 / 100.250 | 100.250 / 100.250 |
+
+Command: `signoff sim signoff/dobet.toml top --corner tt --at frac_en=1 --at order=3 --at
+frac=131072 --at n=100 --at fin=2.5e9 --at vin_pp=0.4` (row `fractional`); the post script
+`dobet/sequence.py` aligns the output periods by counting output edges from the reset release and
+compares each with `model/sdm.py`. The mean over 24 periods is not N_int + F / 2^20: the first
+periods are N_int and the sequence is noise-shaped, and the model gives the same mean.
+
+**Noise (model).** The quantisation noise of y, and the phase noise it causes, from
+`make sdm-noise` (`doc/sdm_noise.md`, 2^20 updates of the bit-exact model at fout = 25 MHz).
+The phase noise is referred to the VCO output before the loop's |H(f)|^2:
+
+    L(f) = 10 log10[(2 pi)^2 / (12 fout) (2 sin(pi f / fout))^(2 (m - 1))]  dBc/Hz, order m,
+
+and 20 log10 N lower at the divider output. At order 3, 1 MHz it is -92.8 dBc/Hz at the VCO
+(-132.8 dBc/Hz at the divider output for N = 100), from the formula and from the simulated
+sequence alike. The spectrum of y follows the (1 - z^-1)^3 shape within 0.5 dB from 25 to
+250 kHz (F = 2^19 + 1, dither off). The dither bit is not shaped: it adds a floor of about
+fout / (4 2^40 f^2) in L(f), -132.5 dBc/Hz at 10 kHz at the VCO, above order 3's shaped noise
+below 47 kHz, inside the loop's bandwidth.
+
+![spectrum of y](sdm_spectrum.png)
+
+![quantisation phase noise](sdm_phase_noise.png)
+
+Spurs of rational words at order 3 (tones 10 dB above the local median of the phase density,
+levels at the VCO before the loop):
+
+| F | dither off: tones, largest | largest within 1 MHz | dither on |
+|---|---|---|---|
+| 2^17 (1/8) | 8, +5.9 dBc at 10.94 MHz (-34.1 dBc at the divider output) | none | no tone (highest bin 3.1 dB over its median) |
+| 3 x 2^16 (3/16) | 16, +5.4 dBc at 10.94 MHz | -37.3 dBc at 781 kHz | no tone |
+| 2^19 (1/2) | 2, +3.9 dBc at 6.25 MHz | none | no tone |
+| 2^10 (1/1024) | 1024, -5.9 dBc at 11.84 MHz | -45.8 dBc at 952 kHz | no tone |
+| 2^19 + 1 | none | none | no tone |
+
+At order 1 the tones stay with dither on. Levels near 0 dBc say only that the phase is no longer
+a small modulation at that offset.
+
+![spurs of F = 1/8](sdm_spurs.png)
 
 ## Curves
 

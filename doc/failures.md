@@ -394,3 +394,20 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   unchanged. `tests/test_cosim.py` runs the wrapper through ngspice's bridge with the top bench's
   own node list at three words and orders, cycle by cycle against the model; the 35-bit wrapper
   fails it.
+
+## The N register's one-cycle path failed by 1.64 ns
+
+- Symptom: the first flow run of the logic with the modulator (`python3 flow/run.py`) closed
+  every path but the one from the N register into the counters, which STA times in one fp
+  cycle from the gated edge: -1.638 ns at ss_n40C_1v60.
+- Cause: that path held the gate (0.53 to 0.80 ns with dlclkp_1 on 11 flip-flops), the N
+  register's clock-to-output (0.9 to 1.0 ns), a mux between the N register and n, and then the
+  counters' own clamp of N below 64 and their reload mux, five to six gate levels after the
+  flip-flop.
+- Fix, in two steps, each a flow run: gate_n became dlclkp_4 (0.51 ns) and the counters took
+  the N register behind their clamp, through one mux (-0.673 ns); then the N register reads 0
+  in integer mode and a flag beside it says whether its S is nonzero, so the load mux is an
+  AND-OR and the path is two gate levels after the flip-flop (+0.114 ns). A third run kept the
+  clamp's nets apart from the select with keep attributes, and the placer then put a larger
+  gate and a buffer on use_frac's fanout (+0.032 ns); it was taken back. The slack is 4 % of
+  the period against the 10 % design target (`signoff/pending`, counters_setup_target).
