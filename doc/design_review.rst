@@ -29,12 +29,13 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        tc come straight from flip-flops, and the top bench delays fp to mc and tc by the
        counters' own delay at the corner's supply (kit Liberty sums).
      - rows function_typical and function, project row function_2g7 (N = 71 at 2.7 GHz, every
-       corner). Run: ``make mc-window`` (``doc/mc_window.md``, extracted core with FFm,
-       2026-12-25) swept the fp-to-mc delay from 0.1 to 4 ns at 2.7 GHz, N = 71. At ss_cold
-       division held from 0.1 to 1.45 ns and broke from 1.6 to 2.05 ns (70 cycles), so the
-       bench's 1.03 ns lies at least 0.42 ns below the late edge; at ff_cold (bench 0.32 ns) it
-       held from 0.1 to 2.2 ns and broke from 2.35 to 2.65 ns, 1.88 ns of slack. No early edge
-       was found at either corner.
+       corner). Run: ``make mc-window`` (``doc/mc_window.md``, extracted core with FFm and the
+       routed clock net's 59 fF, 2026-12-25) swept the fp-to-mc delay from 0.1 to 4 ns at
+       2.7 GHz, N = 71. At ss_cold division held from 0.1 to 1.3 ns and broke from 1.45 to
+       1.9 ns (70 cycles), so the bench's 1.03 ns lies at least 0.27 ns below the late edge; at
+       ff_cold (bench 0.32 ns) it held from 0.1 to 2.2 ns and broke from 2.35 to 2.65 ns,
+       1.88 ns of slack. No early edge was found at either corner. The flow holds mc to settle
+       within 1.3 ns (``flow/dobet_logic.sdc``).
    * - R2
      - Kit cells at ss and 1.60 V are 1.5 to 2 times slower than at tt. A 2/3 stage sized for
        4.5 GHz at tt reaches only 2.2 to 2.9 GHz at ss.
@@ -274,10 +275,10 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - The mc timing budget left out the interface buf_2, the decode and FFm's setup.
      - minor
      - the whole path to FFm's input, from the mc-window sweep rerun with FFm.
-     - Run: ``make mc-window`` (``doc/mc_window.md``, extracted core with FFm): the counters'
-       clock-to-mc delay may grow by at least 0.42 ns over the bench's at ss_cold and 1.88 ns at
-       ff_cold, 2.7 GHz, N = 71, before a swallow is lost; rows function and function_2g7 at every
-       corner.
+     - Run: ``make mc-window`` (``doc/mc_window.md``, extracted core with FFm, routed clock
+       net): the counters' clock-to-mc delay may grow by at least 0.27 ns over the bench's at
+       ss_cold and 1.88 ns at ff_cold, 2.7 GHz, N = 71, before a swallow is lost; rows function
+       and function_2g7 at every corner.
    * - M4
      - A band scan from 0.1 GHz would fail on FF2's race, not on the modulus.
      - minor
@@ -301,7 +302,11 @@ work that will bring it while it is still pending (see ``signoff/pending``).
        load and the SDC's clock edge are taken from the placed net again, and the mc window is
        measured again.
      - rows function and function_2g7 at every corner; the flow's rows (logic_period to
-       logic_route); Run: ``make mc-window`` (``doc/mc_window.md``).
+       logic_route): the clk net carries 59.8 fF and a 0.38 ns edge at ss_n40C_1v60, and the
+       top bench and the SDC take them; Run: ``make mc-window`` (``doc/mc_window.md``): with
+       that load division holds at ss_cold, 2.7 GHz, up to a clock-to-mc delay of 1.3 ns, at
+       least 0.27 ns over the bench's 1.03 ns (0.42 ns with the 33 fF estimate before), and the
+       routed logic gives 1.19 ns at ss_n40C_1v60 against the SDC's 1.3 ns.
    * - H2
      - With the flow's cell set a ripple adder stage costs about 0.4 ns at the slow corner; the
        modulator's path (clock-to-Q, three stages, combiner, N_int + y, setup) comes to 6 to 9 ns

@@ -25,13 +25,19 @@ set_timing_derate -late 1.05
 
 # Modulus-control window
 # The 2/3 stage takes mc in a window after the rising clk edge: measured at
-# ss_cold, 2.7 GHz (doc/mc_window.md), division holds with the clk-to-mc delay
-# from 0.1 to 1.45 ns and breaks at 1.6 ns. So mc must settle no later than
-# 1.45 ns after the edge (-max = 2.857 - 1.45 = 1.407 ns) and change no
-# earlier than 0.1 ns after it (-min = -0.1 ns). tc feeds dobet_retime,
-# clocked by fp too, and is held to the same window.
-set_output_delay -clock clk -max 1.407 [get_ports {mc tc}]
+# ss_cold, 2.7 GHz with the routed clock net's load (doc/mc_window.md),
+# division holds with the clk-to-mc delay from 0.1 to 1.3 ns and breaks at
+# 1.45 ns. So mc must settle no later than 1.3 ns after the edge
+# (-max = 2.857 - 1.3 = 1.557 ns) and change no earlier than 0.1 ns after it
+# (-min = -0.1 ns).
+set_output_delay -clock clk -max 1.557 [get_ports mc]
 set_output_delay -clock clk -min -0.1 [get_ports {mc tc}]
+
+# tc drives the two clock gates too, and only dobet_retime outside, which
+# samples it through the interface buf_2 at the next fp edge. It must settle
+# within 1.857 ns, which leaves 1 ns for that buffer and the flip-flop's
+# setup.
+set_output_delay -clock clk -max 1.0 [get_ports tc]
 
 # Each output drives the interface buf_2 in dobet: its A pin (1.6 fF) and
 # 10 fF of wire, as rtl/liberty_delays.py takes them

@@ -5,7 +5,9 @@ Dobet is the dual-modulus feedback divider of an integer-N 2.4 GHz synthesizer o
 and gives one CMOS pulse every N = 8P + S input cycles (64 <= N <= 511), from 1.62 to 1.98 V and
 -40 to 105 C. The analog blocks are hand-written SPICE on nfet_01v8 and pfet_01v8; the 2/3 stage's
 E-TSPC flip-flops are sized by geometric programming; the pulse-swallow counters are
-synthesisable SystemVerilog and join the transistor benches through ngspice's d_cosim.
+synthesisable SystemVerilog and join the transistor benches through ngspice's d_cosim. For
+fractional-N use, a MASH 1-1-1 sigma-delta modulator beside the counters changes N every
+output period so that its mean is N_int + F / 2^20 (20-bit F, orders 1 to 3, optional dither).
 
 The core (input buffer and prescaler) is drawn by one gdstk script and passes DRC and LVS; the rows
 that run on it use its C extraction. Inside the 2/3 stage a retiming flip-flop (FFm) samples the
@@ -18,7 +20,11 @@ below each corner's fmax, and 300 mVpp holds under mismatch up to 2.5 GHz but no
 2.7 GHz (six of 20 samples), where 400 mVpp is specified. A Python model of the delays and
 limits agrees with the extracted transistors' stepped fmax within 9 % at every corner and with
 their fmin at ff_hot (51.0 against 50 MHz), and the counters pass their cocotb
-bench and reset test and close in OpenROAD at 350 MHz. The datasheet is `doc/datasheet.md`; all
+bench and reset test and close in OpenROAD at 350 MHz. In fractional mode the whole divider on
+transistors gives the model's N in each of 24 output periods at tt and ss_cold; the modulator runs
+on two kit clock gates, so the counters' clock net carries two gate pins in place of its flip-flops,
+and its bit-exact model gives the spectrum, phase noise and spurs (`doc/sdm_noise.md`). The
+datasheet is `doc/datasheet.md`; all
 that is not met is in `signoff/pending`: `signoff run` ends SIGNOFF OPEN on signoff/dobet.toml and
 SIGNOFF PASS on signoff/dobet_core.toml.
 
@@ -38,11 +44,16 @@ SIGNOFF PASS on signoff/dobet_core.toml.
                                    dobet_retime (static FF, clk = fp) <-- buf_2 (kit) <-----------------------|----- counters.tc (a flop)
                                             |                                                         P = n[8:3], S = n[2:0]
                                        dobet_obuf --> out (50 fF)
+
+ dobet_logic (vddd):  clk --+--> counters (load: n, or the N register when use_frac)
+                            +--> dlclkp_1 (GATE = tc) --> clk_sdm --> MASH 1-1-1 (3 x 20-bit, F, order, dither) --y--+
+                            +--> dlclkp_4 (GATE = tc) --> clk_n ----> N register <-- N_int + y <-----------------------+
 ```
 !x is not(x). With mc = 1, mode is high for one q23 period of each prescaler cycle and the 2/3
 stage divides by 3 once in it: 8 + mc input cycles a prescaler cycle. dobet_presc = dobet_div23 +
 2 x dobet_div2; dobet_core = dobet_buf + dobet_presc; dobet = core, retime, obuf and the kit cells
-at the interface. The counters (`rtl/dobet_counters.sv`) run in Icarus inside the top bench.
+at the interface. The logic (`rtl/dobet_logic.sv`: the counters, two kit clock gates and the
+modulator `rtl/dobet_sdm.sv`) runs in Icarus inside the top bench.
 
 ## Results
 
@@ -88,10 +99,12 @@ of input cycles.
 | fmax_transistors (stretch): steps of 10 %, then 2 %, from 2.7 GHz, mc = 0 and 1 (GHz) | extracted | >= 2.7 (target 2.97 at ss_cold) | 4.032 | 2.865 | 2.865 | 4.524 | 5.262 | printed, target missed |
 | fmin_model (stretch): the held nodes' drift at 50 MHz, or the input high-pass (MHz) | model | <= 300 (transistors at ff_hot: 50, `make fmin-low`) | 4.52 | 15.3 | 0.091 | 51.0 | 0.48 | printed |
 | jitter_estimate (stretch): .noise, input-referred over the sine's slope (fs) | schematic | printed | 154 | 322 | 303 | 130 | 75 | printed (an estimate) |
-| logic_bench: cocotb failures (113,522 checks) | RTL | 0 | 0 | - | - | - | - | met |
+| fractional (project): frac_en = 1, N_int = 100, order 3, F = 2^17 and 0x5A3C7, 2.5 GHz; each of 24 output periods against the model (err cycles) | extracted | 0 | 0 | - | 0 | - | - | met |
+| logic_bench: cocotb failures (1,529,784 checks; integer parts 113,522 as before) | RTL | 0 | 0 | - | - | - | - | met |
 | logic_reset: unknown outputs after reset | RTL | 0 | 0 | - | - | - | - | met |
-| logic_period, setup, hold, derate, route: OpenROAD sky130hd, slow and fast | routed | 2.857 ns, >= 0, >= 0, >= 5 %, 0 | 2.857 ns, 0.274 ns, 0.122 ns, 5 %, 0 | - | - | - | - | met |
-| planted faults (`tests/faults/`): weak_pq1, small_input_mim, small_c2_mim, decode_reads_qa, swallow_field, mc_reset_dropped; div2_y_bridge in dobet_core | - | each fails its row or check | 6 of 7 caught; small_input_mim not caught | | | | | open, listed in pending |
+| logic_period, setup, hold, derate, route: OpenROAD sky130hd, slow and fast, counters, gates and modulator | routed | 2.857 ns, >= 0, >= 0, >= 5 %, 0 | 2.857 ns, 0.049 ns, 0.116 ns, 5 %, 0 | - | - | - | - | met (setup target 10 % missed: 1.7 %) |
+| logic_nreg_slack (project): N register into the counters in one fp cycle from the gated edge (ns) | routed | >= 0 | 0.104 | - | - | - | - | met |
+| planted faults (`tests/faults/`): weak_pq1, small_input_mim, small_c2_mim, decode_reads_qa, swallow_field, mc_reset_dropped, sdm_late_difference; div2_y_bridge in dobet_core | - | each fails its row or check | 7 of 8 caught; small_input_mim not caught | | | | | open, listed in pending |
 
 The rows come from `make signoff`; one bench at one corner is `signoff sim signoff/dobet.toml
 BENCH --corner C` (BENCH: top for function and current, presc for prescaler and sensitivity,
@@ -122,8 +135,13 @@ with the command that made it; the datasheet's "Recorded runs" gives the tables)
 - `make mismatch-300mv` (`doc/mismatch_300mv.md`): 20 mismatch samples at 300 mVpp, mc = 1,
   ss_hot and ss_cold, 2.5 and 2.7 GHz: 74 of 80 divide; the six failures are all at ss_cold,
   2.7 GHz (samples 1, 7, 12, 13, 18, 19), so 300 mVpp is specified up to 2.5 GHz and 400 mVpp above.
-- `make mc-window` (`doc/mc_window.md`, with FFm): the counters' clock-to-mc delay may grow by at
-  least 0.42 ns over the bench's at ss_cold and 1.88 ns at ff_cold (2.7 GHz, N = 71).
+- `make mc-window` (`doc/mc_window.md`, with FFm and the routed clock net's 59 fF): the counters'
+  clock-to-mc delay may grow by at least 0.27 ns over the bench's at ss_cold and 1.88 ns at
+  ff_cold (2.7 GHz, N = 71); the flow holds mc within the window's 1.3 ns at ss_cold.
+- `make top-511` (`doc/top_511.md`): N = 511 at 2.7 GHz divides exactly at ss_cold and ff_hot, and
+  so does the fractional row's words with N_int = 511 (outside order 3's range).
+- `make sdm-noise` (`doc/sdm_noise.md`, the model): the modulator's spectrum, phase noise and spurs;
+  -92.8 dBc/Hz at 1 MHz at the VCO for order 3 (-132.8 dBc/Hz at the divider output, N = 100).
 - `make fmin-low` (`doc/fmin_low.md`): at ff_hot the prescaler divides by 9 down to 50 MHz and
   fails at 47.5 MHz and below (DIV2b's held nodes); the model gives 51.0 MHz there.
 - `make crossings` (`doc/crossings.md`, before FFm): the crossed and skewed corners.
@@ -134,7 +152,7 @@ with the command that made it; the datasheet's "Recorded runs" gives the tables)
 
 On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit in $PDK_ROOT):
 
-    make          # installs the Python packages, compiles the counters for d_cosim, draws the core (build/layout/dobet_core.gds)
+    make          # installs the Python packages, compiles the logic for d_cosim, draws the core (build/layout/dobet_core.gds)
     make test     # unit tests, then `signoff run` on every configuration in signoff/
 
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
@@ -154,13 +172,16 @@ While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
   output period; `dobet/clock.py` measures the clock at the 2/3 stage's input; `dobet/modulus.py`
   measures mode's margin to the /3 decision and FFm's setup (bench `modulus`); `dobet/fmin.py`
   is the fmin search; `dobet/jitter.py` turns the jitter bench's .noise run into the jitter
-  estimate.
+  estimate; `dobet/sequence.py` judges the top bench's runs, each output period against the
+  model's N in fractional mode.
 - `model/`: the divider's timing model (`model/dobet.py`: stage delays, fmax and fmin at a corner),
   its block benches (`model/characterise.py`) and the model bench (`model/bench.py`: block
   benches, fit, and the transistors' fmax stepped up from 2.7 GHz); `model/counters.py`, the
-  counters' sequence.
-- `logic/`: the counters' cocotb bench on Icarus against `model/counters.py` (`python3 -m
-  logic.tb`) and the reset test (`python3 -m logic.reset`); `doc/counters.md` describes them.
+  counters' sequence; `model/sdm.py`, the modulator and the whole logic as built, bit-exact;
+  `model/sdm_noise.py`, the modulator's spectrum, phase noise and spurs.
+- `logic/`: the logic's cocotb bench on Icarus against `model/sdm.py` and `model/counters.py`
+  (`python3 -m logic.tb`) and the reset test (`python3 -m logic.reset`); `doc/counters.md`
+  describes them.
 - `layout/core.py`: the gdstk script that draws dobet_core (`make layout`, into build/; the GDS
   is never committed); `layout/render.py` draws `doc/layout.png` from it (`make picture`).
 - `sweeps/`: the recorded runs outside CI: `make scan` (`sweeps/scan.py`), `make
@@ -179,8 +200,9 @@ While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
   AFTER_PROGRAM) and the comparison with simulation (`python3 -m gp.compare`); `gp/stage_model.py`
   holds the stage's devices and delay model that the program and the refit share, `gp/solver.py`
   the solver. The generated files say which command wrote them.
-- `rtl/`: the counters, their d_cosim wrapper, and `rtl/liberty_delays.py` (the counters' delay
-  from the kit Liberty).
+- `rtl/`: the logic (`dobet_logic.sv`: the counters `dobet_counters.sv`, two kit clock gates and
+  the modulator `dobet_sdm.sv`), its d_cosim wrapper, and `rtl/liberty_delays.py` (the counters'
+  delay from the kit Liberty). `flow/`: the logic through OpenROAD (`python3 flow/run.py`).
 - `doc/design_review.rst`: the review's findings and what covers each; `doc/failures.md`: design
   failures met, with cause and fix; `doc/attempts/`: the three recorded attempts at the missed
   row prescaler_2g7_mismatch.

@@ -15,7 +15,9 @@ retimed by a flip-flop (FFm) inside it. Not met: one of 20 mismatch samples at s
 stretch current (1.684 mA); see "Not met". A recorded 3 % frequency scan from 0.15 GHz finds no
 failing band below each corner's fmax, and 300 mVpp holds under mismatch up to 2.5 GHz, not at
 ss_cold, 2.7 GHz ("Recorded runs"). The model agrees with the transistors' stepped fmax
-within the specification's 10 % at every corner; the counters close at 350 MHz.
+within the specification's 10 % at every corner; the logic closes at 350 MHz. In fractional-N
+mode (a MASH 1-1-1 modulator beside the counters) the whole divider gives the model's N in every
+one of 24 output periods at tt and ss_cold ("Fractional-N mode").
 
 Every figure below names the command that made it and whether it comes from the **model**
 (`model/dobet.py`), the **schematic** (a block's SPICE netlist with junction areas and estimated
@@ -143,28 +145,37 @@ drive the buffer's schematic, core the prescaler's schematic (signoff's own note
 says "on the schematic" wherever a cell at the interface, dobet_retime, dobet_obuf or a kit
 buffer, has no layout). Every transient bench caps its step at 20 ps (the modulus bench at 5 ps).
 
-### Counters (logic, no corners)
+### Logic (no corners)
+
+Counters, both clock gates and the modulator (`dobet_logic`), from the main run and
+`python3 flow/run.py` (2026-12-25):
 
 | parameter | conditions | limit | value | command |
 |---|---|---|---|---|
-| self-checking bench failures | cocotb on Icarus against `model/counters.py`: every N from 0 to 511, N changed while running, reset in mid-count, 113,522 checks | 0 | 0 | `signoff sim signoff/dobet.toml logic_tb --corner tt` |
-| unknown outputs after reset | Icarus, X and Z on every output after rst_n rises | 0 | 0 | `... logic_reset --corner tt` |
-| clock period (ns) | 350 MHz | <= 2.857 | 2.857 | `... logic_flow --corner tt` |
-| setup slack (ns) | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, worst | >= 0 (target 10 % of the period) | 0.274 (9.6 %) | as above |
-| hold slack (ns) | as above | >= 0 | 0.122 | as above |
+| self-checking bench failures | cocotb on Icarus against `model/sdm.py`: integer mode (every N from 0 to 511, N changed while running, reset in mid-count; 113,522 checks as before the modulator) and fractional mode (bit-exact at each order, dither off and on, six words; 4096 periods; changes in mid-run; N_int at the range edges; the gates' spacing); 1,529,784 checks | 0 | 0 | `signoff sim signoff/dobet.toml logic_tb --corner tt` |
+| unknown outputs after reset | Icarus, X and Z on mc, tc and frac_err from the assertion of rst_n on, in fractional and integer mode | 0 | 0 | `... logic_reset --corner tt` |
+| clock period (ns) | 350 MHz; clk_sdm and clk_n generated clocks of 8 fp cycles | <= 2.857 | 2.857 | `... logic_flow --corner tt` |
+| setup slack (ns) | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, worst (mc into its window) | >= 0 (target 10 % of the period) | 0.049 (1.7 %) | as above |
+| N register into the counters, setup slack (project; ns) | one fp cycle from the gated edge, gate latency included, ss_n40C_1v60 | >= 0 | 0.104 | as above |
+| hold slack (ns) | as above | >= 0 | 0.116 | as above |
 | derate (%) | measured from the arrivals with and without it | >= 5 | 5 | as above |
 | route violations | detailed router's final count | 0 | 0 | as above |
-| clock to mc (ns) | routed, no derate, ss_n40C_1v60 / ff_n40C_1v95 | window 0.1 to 1.45 at ss_cold | 1.00 to 1.12 / 0.32 to 0.35 | `python3 flow/run.py` |
+| cell area (um2) | counters, two dlclkp, modulator, placed at 35 % | printed | 8567 | as above |
+| clock to mc, tc (ns) | routed, no derate, ss_n40C_1v60 / ff_n40C_1v95 | mc settled within 1.3 (the window at ss_cold), tc within 1.857 | mc 1.06 to 1.19, tc 1.11 to 1.28 / mc 0.34 to 0.36, tc 0.35 to 0.38 | `python3 flow/run.py` |
+| clock net (fF) and its edge (ns) | the counters' 13 clock pins, the two gates and the routed wire, driven by a clkbuf_4, ss_n40C_1v60 / ff_n40C_1v95 | | 59.8 fF; 0.38 / 0.15 ns | as above |
 
-The flow (`flow/run.py`) is OpenROAD-flow-scripts' sky130hd flow with CORNERS = slow fast; its
-own clock tree is taken out after CTS (`flow/post_cts.tcl`), because the counters' clock root is
-the kit clkbuf_4 inside dobet, which the transistor benches simulate. The output delays on mc and
-tc come from the modulus-control window measured on the extracted core (`make mc-window`,
-`doc/mc_window.md`: at ss_cold, 2.7 GHz, N = 71 division holds with the fp-to-mc delay from 0.1 to
-1.45 ns and breaks at 1.6 ns, before FFm and with it alike). The top bench delays mc and tc by the kit Liberty sums (1.030,
-0.523, 0.320 ns at 1.62, 1.80, 1.98 V); the routed flow gives 1.06 ns (mean of edges) at 1.60 V
-and 0.34 ns at 1.95 V against the Liberty sums' 1.106 and 0.333 ns there, within 0.05 ns, so the
-bench keeps the Liberty fit.
+The flow (`flow/run.py`) is OpenROAD-flow-scripts' sky130hd flow with CORNERS = slow fast. Its
+own clock tree on the clk net and behind gate_n is taken out after CTS (`flow/post_cts.tcl`),
+because the counters' clock root is the kit clkbuf_4 inside dobet, which the transistor benches
+simulate, and the N register's edge must stay early; the modulator behind gate_sdm keeps the
+tree that CTS builds. The output delays on mc and tc come from the modulus-control window
+measured on the extracted core (`make mc-window`, `doc/mc_window.md`). The top bench delays mc
+and tc by the kit Liberty sums (1.030, 0.523, 0.320 ns at 1.62, 1.80, 1.98 V) and loads the
+clkbuf_4 with the routed net's 59 fF. The routed flow gives mc 0.08 ns and tc 0.17 ns later than
+the Liberty sum (1.106 ns at 1.60 V), because tc also drives the two gates; the recorded mc window
+holds that much (below), and tc is sampled by dobet_retime one fp cycle later. With the routed
+net's load the window at ss_cold closes at 1.3 ns in place of 1.45 ns, and the SDC holds mc to
+it.
 
 N below 64 is taken as 64 (`doc/counters.md`); a change of N takes effect at the next reload, and
 n must be stable around the reload edge.
@@ -310,10 +321,19 @@ output periods, too few to judge), 7, 13 and 18 (err_cycles 1) and 12 and 19 (er
 nominal runs divide at all four points.
 
 fp-to-mc window, `make mc-window` (`doc/mc_window.md`): the top bench at 2.7 GHz, N = 71, with
-the counters' clock-to-mc delay swept from 0.1 to 4 ns. At ss_cold division holds from 0.1 to
-1.45 ns against the bench's 1.03 ns (it breaks from 1.6 to 2.05 ns), at ff_cold from 0.1 to 2.2 ns
-against 0.32 ns (it breaks from 2.35 to 2.65 ns): the path from fp through the counters and the
-interface buf_2 to FFm's input has at least 0.42 ns of slack at ss_cold and 1.88 ns at ff_cold.
+the routed clock net's load (59 fF) and the counters' clock-to-mc delay swept from 0.1 to 4 ns. At
+ss_cold division holds from 0.1 to 1.3 ns against the bench's 1.03 ns (it breaks from 1.45 to
+1.9 ns), at ff_cold from 0.1 to 2.2 ns against 0.32 ns (it breaks from 2.35 to 2.65 ns): the path
+from fp through the counters and the interface buf_2 to FFm's input has at least 0.27 ns of slack
+at ss_cold and 1.88 ns at ff_cold. The flow holds mc to settle within 1.3 ns.
+
+Top of the range, `make top-511` (`doc/top_511.md`): the top bench at N = 511, 2.7 GHz, 400 mVpp,
+at ss_cold and ff_hot divides by 511 in every whole period (8 periods each). The same record ran
+the fractional row's words with N_int = 511, outside order 3's range: every one of 24 periods is
+511 at both corners.
+
+Modulator noise, `make sdm-noise` (`doc/sdm_noise.md`, model): the spectrum, phase noise and spurs
+in "Fractional-N mode" above.
 
 Below the fmin search's floor, `make fmin-low` (`doc/fmin_low.md`): the presc bench at ff_hot from
 40 to 52.5 MHz. It divides by 8 down to 40 MHz and by 9 down to 50 MHz; with mc = 1, 40, 42.5, 45
@@ -439,7 +459,9 @@ dobet_retime, dobet_obuf and the kit cells at the interface are not drawn.
   the 10 % limit.
 - 300 mVpp above 2.5 GHz: at ss_cold, 2.7 GHz, six of 20 mismatch samples fail
   (`doc/mismatch_300mv.md`); the operating conditions give 400 mVpp there.
-- The counters' setup slack is 9.6 % of the period against a 10 % design target.
+- The logic's setup slack is 1.7 % of the period (mc into its window) against a 10 % design
+  target; the N register's one-cycle path has 0.104 ns.
 - The planted fault small_input_mim is no longer caught by its row (`signoff/pending`).
 - dobet_retime and dobet_obuf are not drawn; the loop, bias, jitter and core benches run on
-  schematic blocks.
+  schematic blocks. The drawn hierarchy (leaf layouts, the macro with its LEF, the views) is not
+  built yet (`signoff/pending`).

@@ -409,5 +409,8 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   in integer mode and a flag beside it says whether its S is nonzero, so the load mux is an
   AND-OR and the path is two gate levels after the flip-flop (+0.114 ns). A third run kept the
   clamp's nets apart from the select with keep attributes, and the placer then put a larger
-  gate and a buffer on use_frac's fanout (+0.032 ns); it was taken back. The slack is 4 % of
-  the period against the 10 % design target (`signoff/pending`, counters_setup_target).
+  gate and a buffer on use_frac's fanout (+0.032 ns); it was taken back. With the clock edge of
+  the routed net (0.38 ns in place of 0.26 ns in the SDC) the N register's path had 0.177 ns;
+  with mc held to the window of 1.3 ns that the routed net's load leaves (`make mc-window`) the
+  last run gives 0.104 ns on that path and 0.049 ns on mc, 1.7 % of the period against the 10 %
+  design target (`signoff/pending`, counters_setup_target).
