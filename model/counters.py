@@ -13,7 +13,8 @@ N_BELOW_MIN = 64     # what the counters divide by for any N below N_MIN
 SYNC_EDGES = 2
 
 
-def _integer(value, name, low, high):
+def checked_integer(value, name, low, high):
+    """value as an int, or a ValueError unless it is an integer (not a bool) within low..high."""
     if isinstance(value, bool) or not isinstance(value, Integral):
         raise ValueError(f"{name} must be an integer, not {value!r}")
     if not low <= value <= high:
@@ -29,7 +30,7 @@ def split(n):
     n is the 9-bit port value, 0 to 511; anything else (a wider or negative value, a float, a
     string) is a ValueError. N below 64 loads (8, 0), a period of 64 input cycles.
     """
-    n = _integer(n, "N", 0, N_MAX)
+    n = checked_integer(n, "N", 0, N_MAX)
     if n < N_MIN:
         n = N_BELOW_MIN
     return n >> 3, n & 7
@@ -46,7 +47,7 @@ def input_cycles(mcs):
     """Input cycles that fp cycles with these modulus controls span: 8 with mc = 0, 9 with mc = 1."""
     total = 0
     for mc in mcs:
-        total += 8 + _integer(mc, "mc", 0, 1)
+        total += 8 + checked_integer(mc, "mc", 0, 1)
     return total
 
 
@@ -85,7 +86,7 @@ class Counters:
         rst_n = 0 at the edge is a reset held through it.
         """
         p, s = split(n)
-        rst_n = _integer(rst_n, "rst_n", 0, 1)
+        rst_n = checked_integer(rst_n, "rst_n", 0, 1)
         if not rst_n:
             self.assert_reset()
         elif self.held:

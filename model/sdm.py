@@ -1,8 +1,6 @@
 """MASH 1-1-1 modulus control as built (rtl/dobet_sdm.sv, rtl/dobet_logic.sv)."""
 
-from numbers import Integral
-
-from model.counters import Counters, N_BELOW_MIN, N_MAX, N_MIN
+from model.counters import Counters, N_BELOW_MIN, N_MAX, N_MIN, checked_integer
 
 FRAC_BITS = 20
 MODULUS = 2 ** FRAC_BITS
@@ -16,24 +14,16 @@ Y_RANGES = {1: (0, 1), 2: (-1, 2), 3: (-3, 4)}
 LATENCY = 2
 
 
-def _integer(value, name, low, high):
-    if isinstance(value, bool) or not isinstance(value, Integral):
-        raise ValueError(f"{name} must be an integer, not {value!r}")
-    if not low <= value <= high:
-        raise ValueError(f"{name} = {value} is outside {low}..{high}")
-    return int(value)
-
-
 def order_used(order):
     """The order a port value runs: 0 runs as 3."""
-    order = _integer(order, "order", 0, 3)
+    order = checked_integer(order, "order", 0, 3)
     return 3 if order == 0 else order
 
 
 def in_range(n, order):
     """N_int = n is inside the order's range, so N_int + y never leaves 64..511."""
     low, high = RANGES[order_used(order)]
-    return low <= _integer(n, "N", 0, N_MAX) <= high
+    return low <= checked_integer(n, "N", 0, N_MAX) <= high
 
 
 class Modulator:
@@ -74,10 +64,10 @@ class Modulator:
     def update(self, n, frac, frac_en, order, dither_en):
         """One gated edge with the ports as they stand at it. The N register takes N_int + y of the
         registers before the edge; the accumulators then advance. Returns the new N register."""
-        n = _integer(n, "N", 0, N_MAX)
-        frac = _integer(frac, "F", 0, MODULUS - 1)
-        frac_en = _integer(frac_en, "frac_en", 0, 1)
-        dither_en = _integer(dither_en, "dither_en", 0, 1)
+        n = checked_integer(n, "N", 0, N_MAX)
+        frac = checked_integer(frac, "F", 0, MODULUS - 1)
+        frac_en = checked_integer(frac_en, "frac_en", 0, 1)
+        dither_en = checked_integer(dither_en, "dither_en", 0, 1)
         active = frac_en and in_range(n, order)
 
         # N register, use and status (clk_n): N_int + y, out of range N_int as the counters
@@ -140,7 +130,7 @@ class Logic:
         self.loads = []
 
     def step(self, n, rst_n=1, frac=0, frac_en=0, order=0, dither_en=0):
-        rst_n = _integer(rst_n, "rst_n", 0, 1)
+        rst_n = checked_integer(rst_n, "rst_n", 0, 1)
         if not rst_n:
             self.assert_reset()
             return self.counters.mc, self.counters.tc

@@ -1,12 +1,12 @@
 """Modulator noise and spurs"""
 
 from dataclasses import dataclass
-from numbers import Integral
 
 import numpy as np
 from scipy.ndimage import median_filter
 
 from model import sdm
+from model.counters import checked_integer
 
 MODULUS = sdm.MODULUS
 # the synthesizer's plan: 2.5 GHz divided by N = 100
@@ -34,14 +34,6 @@ class NoiseError(ValueError):
     """An input that a noise figure can't be computed from."""
 
 
-def _integer(value, name, low, high):
-    if isinstance(value, bool) or not isinstance(value, Integral):
-        raise NoiseError(f"{name} must be an integer, not {value!r}")
-    if not low <= value <= high:
-        raise NoiseError(f"{name} = {value} is outside {low}..{high}")
-    return int(value)
-
-
 def _samples(values, name, least=1):
     """A finite one-dimensional float array of at least `least` values."""
     try:
@@ -60,7 +52,7 @@ def _samples(values, name, least=1):
 def dither_bits(count):
     """The dither bit of each update from the seed: the LFSR's top bit x_k, with
     x_(k+23) = x_k ^ x_(k+5) (x^23 + x^18 + 1, bit 22 first)."""
-    count = _integer(count, "count", 0, 2 ** 30)
+    count = checked_integer(count, "count", 0, 2 ** 30)
     bits = np.zeros(max(count, sdm.LFSR_BITS), dtype=np.uint8)
     for index in range(sdm.LFSR_BITS):
         bits[index] = (sdm.LFSR_SEED >> (sdm.LFSR_BITS - 1 - index)) & 1
@@ -83,9 +75,9 @@ def carries(frac, updates, dither_en=0):
     Each stage's unwrapped sum S_j = acc_0 + the inputs of updates 1..j gives acc_j = S_j mod 2^20 and
     c_j = floor(S_j / 2^20) - floor(S_(j-1) / 2^20). Stage 1 adds F + d, stages 2 and 3 the residue
     the stage before held before the update."""
-    frac = _integer(frac, "F", 0, MODULUS - 1)
-    updates = _integer(updates, "updates", 1, 2 ** 28)
-    dither_en = _integer(dither_en, "dither_en", 0, 1)
+    frac = checked_integer(frac, "F", 0, MODULUS - 1)
+    updates = checked_integer(updates, "updates", 1, 2 ** 28)
+    dither_en = checked_integer(dither_en, "dither_en", 0, 1)
     result = np.zeros((3, updates), dtype=np.int8)
     dither = dither_bits(updates) if dither_en else np.zeros(updates, dtype=np.uint8)
     acc = [0, 0, 0]
