@@ -289,7 +289,7 @@ work that will bring it while it is still pending (see ``signoff/pending``).
      - The current target was already spent before FFm (1.47 mA against 1.45).
      - minor
      - FFm's current budgeted in the program (0.9 mA for the stage); the stretch row gates nothing.
-     - row supply_current (1.684 mA at tt, limit 3 mA); stretch row supply_current_stretch
+     - row supply_current (1.698 mA at tt, limit 3 mA); stretch row supply_current_stretch
        (missed, ``signoff/pending``).
    * - H1
      - The modulator's 70 or so flip-flops on the counters' clock net (the flow builds no tree

@@ -13,7 +13,7 @@ The core (input buffer and prescaler) is drawn by one gdstk script and passes DR
 that run on it use its C extraction. Inside the 2/3 stage a retiming flip-flop (FFm) samples the
 modulus control, so that mode's edges keep at least 250 ps from the /3 decision at 2.7 GHz at every
 corner. Every binding row of the specification is met at every corner; of its stretch rows, the
-1.5 mA current is not (1.684 mA). One project row is missed: at ss_cold, 2.7 GHz, mc = 1, one of 20
+1.5 mA current is not (1.698 mA). One project row is missed: at ss_cold, 2.7 GHz, mc = 1, one of 20
 mismatch samples divides wrongly (79 of 80 runs divide), and ss_cold reaches 2.865 GHz against the
 design target of 2.97 GHz. A recorded 3 % frequency scan from 0.15 GHz finds no failing band
 below each corner's fmax, and 300 mVpp holds under mismatch up to 2.5 GHz but not at ss_cold,
@@ -82,9 +82,9 @@ of input cycles.
 | fmin: search from 500 MHz down to a 50 MHz floor (MHz); below it /9 fails at 47.5 MHz (`make fmin-low`) | extracted | <= 300 (target 150) | - | - | - | 50 | - | met |
 | prescaler_4ghz (stretch): prescaler from kit inverters at 4 GHz (err cycles) | schematic | 0 | 0 | - | - | - | - | met |
 | core_low_frequency, core_300mhz (project): prescaler from kit inverters at 100 and 300 MHz (err cycles) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| supply_current: 2.5 GHz, N = 100 (mA) | extracted | <= 3 | 1.684 | - | - | - | - | met |
-| supply_current_stretch (mA) | extracted | <= 1.5 | 1.684 | - | - | - | - | missed (stretch) |
-| supply_current_ff_cold (project, printed) (mA) | extracted | - | - | - | - | - | 2.086 | printed |
+| supply_current: 2.5 GHz, N = 100 (mA) | extracted | <= 3 | 1.698 | - | - | - | - | met |
+| supply_current_stretch (mA) | extracted | <= 1.5 | 1.698 | - | - | - | - | missed (stretch) |
+| supply_current_ff_cold (project, printed) (mA) | extracted | - | - | - | - | - | 2.102 | printed |
 | bias_startup: 100 ns after a 10 us ramp, every bias node (mV) | schematic | <= 100 | 4.21 | 5.44 | 4.96 | 3.12 | 2.75 | met |
 | bias_loop_stability: phase margin (deg) | schematic | >= 60 | 95.6 | 89.0 | 87.6 | 104.8 | 103.1 | met |
 | clock_low (project): clock low level at the 2/3 input, 300 mVpp, 2.7 GHz and 300 MHz (V) | extracted | -0.3 to 0.1 | -0.007 to -0.005 | -0.008 to 0.008 | -0.012 to -0.007 | 0.000 to 0.001 | -0.010 to -0.002 | met |
@@ -157,9 +157,9 @@ On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit
 
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is
-listed in `signoff/pending`. The whole of `.ci/run` took 20 min 31 s on 8 cores on a clean clone
-with an empty HOME (2026-12-25; the unit tests 42 s of it, the spec check of signoff/dobet.toml
-995 s, its faults 180 s, signoff/dobet_core.toml about 17 s).
+listed in `signoff/pending`. The whole of `.ci/run` took 23 min 22 s on 8 cores on a clean clone
+with an empty HOME (2026-12-25; the unit tests 98 s of it, the spec check of signoff/dobet.toml
+1098 s, its faults 192 s, signoff/dobet_core.toml about 10 s).
 
 While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
 

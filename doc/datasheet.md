@@ -12,7 +12,7 @@ divider divides at the rows' points (N = 64 and 71 at 2.5 GHz, N = 71 at 2.7 GHz
 from 0.5 to 2.7 GHz by 8 and 9 and between those points by 9); the 2/3 stage's modulus control is
 retimed by a flip-flop (FFm) inside it. Not met: one of 20 mismatch samples at ss_cold, 2.7 GHz,
 /9 (a project row), the 2.97 GHz speed target at ss_cold (2.865 GHz reached) and the 1.5 mA
-stretch current (1.684 mA); see "Not met". A recorded 3 % frequency scan from 0.15 GHz finds no
+stretch current (1.698 mA); see "Not met". A recorded 3 % frequency scan from 0.15 GHz finds no
 failing band below each corner's fmax, and 300 mVpp holds under mismatch up to 2.5 GHz, not at
 ss_cold, 2.7 GHz ("Recorded runs"). The model agrees with the transistors' stepped fmax
 within the specification's 10 % at every corner; the logic closes at 350 MHz. In fractional-N
@@ -120,7 +120,7 @@ period exact).
 | lowest input frequency (MHz) | 400 mVpp, /8 and /9, search down to 50 MHz (below it /9 fails at 47.5 MHz, `make fmin-low`) | extracted | <= 300 (target 150) | | | | 50 (floor) | |
 | prescaler at 4 GHz (stretch; err cycles) | clocked from kit inverters | schematic | 0 | 0 | | | | |
 | prescaler at 100 and 300 MHz (project; err cycles) | clocked from kit inverters | schematic | 0 | 0 | 0 | 0 | 0 | 0 |
-| analog supply current (mA) | 2.5 GHz, N = 100 | extracted | <= 3 (stretch 1.5) | 1.684 | | | | 2.086 (printed) |
+| analog supply current (mA) | 2.5 GHz, N = 100 | extracted | <= 3 (stretch 1.5) | 1.698 | | | | 2.102 (printed) |
 | bias start-up (mV off final) | 100 ns after a 10 us ramp, every bias node | schematic | <= 100 | 4.21 | 5.44 | 4.96 | 3.12 | 2.75 |
 | bias loop phase margin (deg) | INV1's self-bias loop | schematic | >= 60 | 95.6 | 89.0 | 87.6 | 104.8 | 103.1 |
 | clock low level (project; V) | 2/3 stage input, 300 mVpp, 2.7 GHz and 300 MHz | extracted | -0.3 to 0.1 | -0.007 to -0.005 | -0.008 to 0.008 | -0.012 to -0.007 | 0.000 to 0.001 | -0.010 to -0.002 |
@@ -271,6 +271,10 @@ sim signoff/dobet.toml top --corner C --at n=100 --at fin=... --at vin_pp=0.4`, 
 `make plots`):
 
 ![analog current against input frequency](current.png)
+
+These runs took the counters' clock net as the 33 fF estimate of the counters alone; with the
+routed net of the logic with its two clock gates (59 fF) the main run reads 1.698 mA at 2.5 GHz
+at tt in place of 1.684 mA.
 
 | fin (GHz) | 0.5 | 1.0 | 1.6 | 2.2 | 2.7 |
 |---|---|---|---|---|---|
@@ -453,7 +457,7 @@ dobet_retime, dobet_obuf and the kit cells at the interface are not drawn.
   are recorded (`doc/attempts/`, `doc/failures.md`); the row stands in `signoff/pending`.
 - The speed target of 2.97 GHz at ss_cold (10 % over the top frequency): 2.865 GHz, mc = 1
   binding (row fmax_transistors).
-- The 1.5 mA stretch current: 1.684 mA at tt (FFm, its clock and the larger 2/3 stage and INV3);
+- The 1.5 mA stretch current: 1.698 mA at tt (FFm, its clock and the larger 2/3 stage and INV3);
   the 3 mA row is met.
 - The model's error is above its 5 % design target at ss_hot (7.8 %) and ff_cold (8.7 %), within
   the 10 % limit.
