@@ -1,6 +1,6 @@
 """MASH 1-1-1 modulus control as built (rtl/dobet_sdm.sv, rtl/dobet_logic.sv)."""
 
-from model.counters import Counters, N_BELOW_MIN, N_MAX, N_MIN, checked_integer
+from model.counters import Counters, N_MAX, checked_integer, modulus
 
 FRAC_BITS = 20
 MODULUS = 2 ** FRAC_BITS
@@ -10,7 +10,7 @@ LFSR_SEED = 0x5A3C96
 # the N_int that keeps N_int + y inside 64..511 for each order's y range
 RANGES = {1: (64, 510), 2: (65, 509), 3: (67, 507)}
 Y_RANGES = {1: (0, 1), 2: (-1, 2), 3: (-3, 4)}
-# updates from F at the first accumulator to y (the combiner's z^-2), and from y to the N register
+# the combiner's delay of the first stage's carry (z^-2), in updates
 LATENCY = 2
 
 
@@ -75,7 +75,7 @@ class Modulator:
         if active:
             self.n_frac = n + self.y(order)
         elif frac_en:
-            self.n_frac = n if n >= N_MIN else N_BELOW_MIN
+            self.n_frac = modulus(n)
         else:
             self.n_frac = 0
         self.use_frac = frac_en
@@ -98,7 +98,7 @@ class Modulator:
 
 def sequence(frac, order, updates, dither_en=0):
     """y of successive updates at a fixed word, from reset: the combiner's output as each update
-    finds it (the first LATENCY are the pipeline's zeros)."""
+    finds it. The first LATENCY + 1 are the pipeline's zeros: c1 is first set by the first update."""
     modulator = Modulator()
     values = []
     for _ in range(updates):
