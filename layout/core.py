@@ -286,7 +286,10 @@ class Row:
         return snap(self.y_mid + (index - (self.feeds - 1) / 2) * FEED)
 
     def rails(self, cell, x0, x1):
-        """Rails, tap strips, implants and n-well from x0 to x1; blocks abut and these merge."""
+        """Rails, tap strips, implants and n-well from x0 to x1; blocks abut and these merge. The
+        implants reach 0.125 um past x0 and x1, so that the row's outer ends enclose the tap strips
+        (nsd.5a, psd.5a), and the n-well 0.2 past them."""
+        end = 0.125   # n/psdm enclosure of diffusion and tap
         for y0, tap_implant, dev_implant, sign in ((0, PSDM, NSDM, 1), (self.top, NSDM, PSDM, -1)):
             box(cell, M1, x0, y0, x1, y0 + sign * 0.48)
             box(cell, TAP, x0, y0 + sign * 0.035, x1, y0 + sign * 0.445)
@@ -294,10 +297,10 @@ class Row:
             for x in cuts(x1 - x0, 0.17, 0.31, 0.07):
                 square(cell, LICON, x0 + x, y0 + sign * 0.24, 0.17)
                 square(cell, MCON, x0 + x, y0 + sign * 0.24, 0.17)
-            box(cell, tap_implant, x0, y0 - sign * 0.09, x1, y0 + sign * 0.57)
+            box(cell, tap_implant, x0 - end, y0 - sign * 0.09, x1 + end, y0 + sign * 0.57)
             edge = Y_ND if sign > 0 else self.top - Y_ND
             height = H_N if sign > 0 else H_P
-            box(cell, dev_implant, x0, y0 + sign * 0.57, x1, edge + sign * (height + 0.125))
+            box(cell, dev_implant, x0 - end, y0 + sign * 0.57, x1 + end, edge + sign * (height + end))
         box(cell, NWELL, x0 - 0.2, self.y_pt - H_P - 0.3, x1 + 0.2, self.top + 0.2)  # 0.18 past the taps
 
 

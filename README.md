@@ -94,6 +94,7 @@ of input cycles.
 | clock_rise_time, clock_fall_time (stretch): 20-80 % edges at 300 and 100 MHz, 300 mVpp (ps) | extracted | <= 100 | 83.5, 62.0 | 90.9, 66.1 | 78.6, 53.9 | 92.6, 80.6 | 81.3, 68.3 | printed |
 | dobet_core divides_drawn (project): 2.5 GHz, 400 mVpp (err cycles) | extracted | 0 | 0 | 0 | - | - | 0 | met |
 | dobet_core DRC, LVS; area | drawn | 0 errors, match | DRC and LVS pass; 198.0 x 14.6 um = 2883 um2 | | | | | met |
+| dobet_core implant enclosure of diffusion and tap, nsd.5a and psd.5a (`python3 layout/implants.py build/layout/dobet_core.gds`) | drawn | 0 misses | 0 | | | | | met |
 | model_fmax: abs(model - transistors) / transistors (%) | model, extracted | <= 10 (target 5) | 1.16 | 7.76 | 3.95 | 3.21 | 8.66 | met (target missed at ss_hot, ff_cold) |
 | fmax_model (stretch) (GHz) | model | >= 2.7 | 4.079 | 3.088 | 2.978 | 4.669 | 4.806 | printed |
 | fmax_transistors (stretch): steps of 10 %, then 2 %, from 2.7 GHz, mc = 0 and 1 (GHz) | extracted | >= 2.7 (target 2.97 at ss_cold) | 4.032 | 2.865 | 2.865 | 4.524 | 5.262 | printed, target missed |
@@ -183,7 +184,9 @@ While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
   (`python3 -m logic.tb`) and the reset test (`python3 -m logic.reset`); `doc/counters.md`
   describes them.
 - `layout/core.py`: the gdstk script that draws dobet_core (`make layout`, into build/; the GDS
-  is never committed); `layout/render.py` draws `doc/layout.png` from it (`make picture`).
+  is never committed); `layout/render.py` draws `doc/layout.png` from it (`make picture`);
+  `layout/implants.py` checks the implants' enclosure of diffusion and tap (nsd.5a, psd.5a),
+  which the sign-off's decks do not report.
 - `sweeps/`: the recorded runs outside CI: `make scan` (`sweeps/scan.py`), `make
   mismatch-300mv` (`sweeps/mismatch.py`), `make crossings`, `make mc-window` and `make fmin-low`
   (`sweeps/record.py`; transistors, results in `doc/`), `make sweep` and `make all-n` (the model,

@@ -135,6 +135,7 @@ period exact).
 | clock jitter (fs rms; estimate, stretch row) | 2.7 GHz, 400 mVpp | schematic buffer | printed | 154 | 322 | 303 | 130 | 75 |
 | core area (um2) | dobet_core bounding box, 198.0 x 14.6 um | drawn | reported | 2883 | | | | |
 | core DRC, LVS | `signoff run signoff/dobet_core.toml` | drawn | 0 errors, match | pass | | | | |
+| core implant enclosure of diffusion and tap (nsd.5a, psd.5a; misses) | `python3 layout/implants.py build/layout/dobet_core.gds` | drawn | 0 | 0 | | | | |
 | core divides as drawn (project; err cycles) | 2.5 GHz, 400 mVpp, /8 and /9 | extracted | 0 | 0 | 0 | | | 0 |
 
 Commands, one row at one corner: `signoff sim signoff/dobet.toml BENCH --corner C` with BENCH top
@@ -444,7 +445,11 @@ that step.
 
 dobet_core (buffer and prescaler, FFm inside the 2/3 stage), drawn by `layout/core.py` (gdstk),
 198.0 x 14.6 um = 2883 um2, DRC clean (KLayout and Magic), LVS match (Magic and Netgen), C
-extraction (`signoff run signoff/dobet_core.toml`); picture by `make picture`:
+extraction (`signoff run signoff/dobet_core.toml`); picture by `make picture`. The decks that the
+sign-off runs do not report an implant that ends flush with a tap strip; `layout/implants.py`
+checks the implants' 0.125 um enclosure of diffusion and tap (nsd.5a, psd.5a) on the drawn core,
+0 misses (`python3 layout/implants.py build/layout/dobet_core.gds`, and `tests/test_implants.py`
+in the unit tests):
 
 ![dobet_core layout](layout.png)
 

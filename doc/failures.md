@@ -131,6 +131,10 @@ All figures here are from the schematic (junction areas, estimated wire loads), 
   0.06 um margin.
 - Magic diff/tap.10 at the row ends: the n-well ended flush with the tap strip. Fix: it runs
   0.2 um past the row ends.
+- nsd.5a and psd.5a at the row ends (2 each, at the left and right ends of the vdd and vss tap
+  strips): the tap implants ended flush with the tap strips; the sign-off's KLayout deck and
+  Magic's rules do not report it. Fix: `Row.rails()` runs the implants 0.125 um past the row
+  ends, and `layout/implants.py` checks the enclosure (`tests/test_implants.py`).
 - A resistor end on vss was cut off from the rail: a passive's rail terminal reached only its
   own track. Fix: a rail's track meets the rail at the device column nearest its users.
 - The first planted layout fault (the div2 ck bridge removed) crashed the script instead of
