@@ -158,9 +158,9 @@ On a fresh machine with the tools of the machine image (ngspice, Icarus, the kit
 
 `make test` needs `signoff`, the project's sign-off command, on PATH. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is
-listed in `signoff/pending`. The whole of `.ci/run` took 23 min 44 s on 8 cores on a clean clone
-with an empty HOME (2026-12-25; the unit tests 95 s of it, the spec check of signoff/dobet.toml
-1125 s, its faults 188 s, signoff/dobet_core.toml about 10 s).
+listed in `signoff/pending`. The whole of `.ci/run` took 30 min 15 s on 8 cores on a clean clone
+with an empty HOME (2026-12-26; the unit tests 147 s of it, the spec check of signoff/dobet.toml
+1433 s, its faults 217 s, signoff/dobet_core.toml about 22 s).
 
 While working on one bench: `signoff sim signoff/dobet.toml BENCH --corner tt`.
 
