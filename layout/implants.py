@@ -43,7 +43,7 @@ def misses(cell):
         reach = gdstk.offset(inside, ENCLOSURE, join="round", tolerance=1e-3, precision=1e-4)
         bare = gdstk.boolean(reach, implant, "not", precision=1e-4)
         # a butting junction: the other implant's diffusion or tap, and its own reach, are exempt
-        butted = gdstk.boolean(difftap, other, "and", precision=1e-4) if other else []
+        butted = gdstk.boolean(difftap, other, "and", precision=1e-4)
         if butted:
             bare = gdstk.boolean(bare, gdstk.offset(butted, ENCLOSURE, join="miter", precision=1e-4), "not", precision=1e-4)
         for polygon in bare:
@@ -55,20 +55,16 @@ def misses(cell):
 
 
 def read_cell(path, name=None):
-    """The cell name (default: the library's only top cell) of the GDS at path, flattened."""
+    """The cell name (default: the library's only top cell) of the GDS at path; misses() reads
+    the shapes of its subcells through it."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(path)
     library = gdstk.read_gds(str(path))
-    cells = {cell.name: cell for cell in library.cells}
-    if name is None:
-        tops = library.top_level()
-        if len(tops) != 1:
-            raise ValueError(f"{path}: {len(tops)} top cells, name one")
-        return tops[0]
-    if name not in cells:
-        raise ValueError(f"{path}: no cell {name}")
-    return cells[name]
+    cells = library.top_level() if name is None else [c for c in library.cells if c.name == name]
+    if len(cells) != 1:
+        raise ValueError(f"{path}: " + (f"{len(cells)} top cells, name one" if name is None else f"no cell {name}"))
+    return cells[0]
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ spec = importlib.util.spec_from_file_location("implants", ROOT / "layout" / "imp
 implants = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(implants)
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+DIFF, TAP, NSDM, PSDM = implants.DIFF, implants.TAP, implants.NSDM, implants.PSDM
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -28,20 +28,16 @@ def strip(cell, implant, left, right, x0=0.0, x1=10.0, y0=0.0):
     rect(cell, implant, x0 - left, y0 - 0.125, x1 + right, y0 + 0.535)
 
 
-def run(cell):
-    return implants.misses(cell)
-
-
 def test_full_enclosure_has_no_miss():
     cell = gdstk.Cell("c")
     strip(cell, NSDM, 0.125, 0.125)
-    assert run(cell) == []
+    assert implants.misses(cell) == []
 
 
 def test_flush_end_is_found_at_that_end_only():
     cell = gdstk.Cell("c")
     strip(cell, NSDM, 0.125, 0.0)
-    found = run(cell)
+    found = implants.misses(cell)
     assert [rule for rule, _, _ in found] == ["nsd.5a"]
     _, x, y = found[0]
     assert 10.0 < x < 10.125 and y == pytest.approx(0.205, abs=0.01)
@@ -52,8 +48,8 @@ def test_threshold_is_the_rule_value():
     short, enough = gdstk.Cell("short"), gdstk.Cell("enough")
     strip(short, PSDM, 0.12, 0.125)
     strip(enough, PSDM, 0.13, 0.125)
-    assert [(rule, x < 0) for rule, x, _ in run(short)] == [("psd.5a", True)]
-    assert run(enough) == []
+    assert [(rule, x < 0) for rule, x, _ in implants.misses(short)] == [("psd.5a", True)]
+    assert implants.misses(enough) == []
 
 
 @pytest.mark.parametrize("flush_n_at_left", [True, False])
@@ -62,7 +58,7 @@ def test_rule_and_place_follow_the_implant(flush_n_at_left):
     cell = gdstk.Cell("c")
     strip(cell, NSDM, 0.0 if flush_n_at_left else 0.125, 0.125 if flush_n_at_left else 0.0)
     strip(cell, PSDM, 0.125 if flush_n_at_left else 0.0, 0.0 if flush_n_at_left else 0.125, y0=3.0)
-    found = {rule: x for rule, x, _ in run(cell)}
+    found = {rule: x for rule, x, _ in implants.misses(cell)}
     assert set(found) == {"nsd.5a", "psd.5a"}
     assert (found["nsd.5a"] < 5) == flush_n_at_left
     assert (found["psd.5a"] < 5) != flush_n_at_left
@@ -75,7 +71,7 @@ def test_butting_junction_is_exempt():
     rect(cell, TAP, 2.0, 0.0, 2.5, 0.65)
     rect(cell, NSDM, -0.125, -0.125, 2.0, 0.775)
     rect(cell, PSDM, 2.0, -0.125, 2.625, 0.775)
-    assert run(cell) == []
+    assert implants.misses(cell) == []
 
 
 def test_a_butting_junction_does_not_hide_a_far_end():
@@ -84,7 +80,7 @@ def test_a_butting_junction_does_not_hide_a_far_end():
     rect(cell, TAP, 2.0, 0.0, 2.5, 0.65)
     rect(cell, NSDM, 0.0, -0.125, 2.0, 0.775)      # flush at the diffusion's far end, x = 0
     rect(cell, PSDM, 2.0, -0.125, 2.625, 0.775)
-    found = run(cell)
+    found = implants.misses(cell)
     assert [rule for rule, _, _ in found] == ["nsd.5a"] and found[0][1] < 0
 
 
@@ -93,7 +89,7 @@ def test_shapes_in_subcells_are_checked():
     rect(sub, TAP, 0.0, 0.0, 4.0, 0.41)
     top.add(gdstk.Reference(sub, (1.0, 0.0)))
     rect(top, NSDM, 0.875, -0.125, 5.0, 0.535)     # flush with the placed strip's right end
-    found = run(top)
+    found = implants.misses(top)
     assert [rule for rule, _, _ in found] == ["nsd.5a"] and 5.0 < found[0][1] < 5.125
 
 
